@@ -1,0 +1,7 @@
+* Tobiq supply power
+.include bench/fixture.inc
+
+.option method=gear
+.tran 0.2u 400u uic
+.include bench/power_measure.inc
+.end

@@ -1,0 +1,27 @@
+* Tobiq bandpass biquad
+.subckt tobiq VDD VSS VMID IN OUT TA0 TA1 TA2 TA3 TB0 TB1 TB2 TB3
+
+* current reference
+XBIAS VDD VSS IBA IBB IBC tobiq_bias
+
+* lossy integrator A1
+XR1 IN VG1 VSS sky130_fd_pr__res_high_po w=1 l=3100 $ R1, about 0.96 Rq, makes up the post-filter loss at f0
+XRQ BP VG1 VSS sky130_fd_pr__res_high_po w=1 l=3226 $ Rq = 2R, Q of 2
+XR4 INV VG1 VSS sky130_fd_pr__res_high_po w=1 l=1613 $ R = 530k, f0 of 20 kHz with 15 pF
+XA1 VG1 BP BP VMID TA0 TA1 TA2 TA3 IBA VDD VSS tobiq_integrator
+
+* integrator A2
+XR2 BP VG2 VSS sky130_fd_pr__res_high_po w=1 l=1613 $ R, matched to R4
+XA2 VG2 LP LP VMID TB0 TB1 TB2 TB3 IBB VDD VSS tobiq_integrator
+
+* inverter A3
+XA3 LP INV INV VMID IBC VDD VSS tobiq_inverter
+
+* post-filter
+XPF BP OUT VSS tobiq_postfilter
+
+* estimated wire loads
+CWBP BP VSS 30f $ estimated wire load, BP across A1, A2 and the post-filter
+CWLP LP VSS 20f $ estimated wire load, LP to the inverter
+CWINV INV VSS 20f $ estimated wire load, inverter output to R4
+.ends tobiq

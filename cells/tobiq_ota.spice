@@ -1,0 +1,65 @@
+* Tobiq two-stage Miller OTA
+.subckt tobiq_ota INP INN OUT IB VDD VSS
+
+* bias diode
+XM10 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, 0.5 uA sunk by the bias block
+
+* tail, 4 units
+XM11 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA, vdsat under 0.1 V for the 0.2 V left at ss 0 C
+XM12 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM13 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM14 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* input pair
+* The pair's n-well is tied to TAIL, which keeps body effect out of the 0.2 V of tail headroom.
+XM1A MIRROR INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 4 fingers: 400 um2 for 1/f noise, W/L 25 for gm
+XM1B MIRROR INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM1C MIRROR INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM1D MIRROR INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM2A STAGE1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ matches XM1
+XM2B STAGE1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM2C STAGE1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM2D STAGE1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* first-stage mirror
+XM3A MIRROR MIRROR SINK3 VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers: 400 um2 for 1/f noise
+XM3B MIRROR MIRROR SINK3 VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4A STAGE1 MIRROR SINK4 VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XM3
+XM4B STAGE1 MIRROR SINK4 VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* mirror degeneration
+* The kit's nfet_01v8 makes 1.6 to 2 times the shot noise of its current, so an undegenerated mirror gave
+* 63 nV/rtHz at the input. About 0.3 V across each resistor brings the mirror's share to about 20 nV/rtHz.
+* XR4 is 4% shorter than XR3 to balance the pair, whose drains sit 0.4 V apart.
+XR3 SINK3 VSS VSS sky130_fd_pr__res_high_po w=1 l=920 $ about 300k
+XR4 SINK4 VSS VSS sky130_fd_pr__res_high_po w=1 l=880 $ zero systematic offset at tt
+
+* output stage, 10 load units
+XM5 OUT STAGE1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5 uA near weak inversion for gm, gate area kept small
+XM20 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
+XM21 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM22 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM23 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM24 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM25 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM26 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM27 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM28 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM29 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Miller compensation
+* Cc is small against the 2.5 pF at OUT, so the nulling resistor is about 8/gm of XM5, not 1/gm.
+* That puts the zero near the output pole. Keep the capacitance on OUT near 2 pF, because 20 pF
+* directly on OUT leaves under 25 degrees of margin.
+XR1 STAGE1 COMP VSS sky130_fd_pr__res_high_po w=1 l=250 $ about 80k
+XC1 COMP OUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF: GBW 2.3 to 3.5 MHz
+* The mirror pole sits near 300 kHz, so GBW is set by gm1/2 and the loop gain at 20 kHz by the full gm1.
+
+* estimated wire loads
+CW1 TAIL VSS 10f $ estimated wire load
+CW2 MIRROR VSS 10f $ estimated wire load
+CW3 STAGE1 VSS 10f $ estimated wire load
+CW4 COMP VSS 5f $ estimated wire load
+CW5 IB VSS 10f $ estimated wire load
+
+.ends tobiq_ota

@@ -1,0 +1,131 @@
+# Tobiq testbench library
+
+namespace eval ::tobiq {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable target 20e3
+    variable cache [dict create]
+}
+
+foreach library {rawfile measure trim spice} {
+    source [file join $::tobiq::root tcl $library.tcl]
+}
+
+# Print a figure as signoff reads it.
+proc ::tobiq::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Models, cells and the levels above the leaf cells. A bench may give its own
+# text of the top cell, with a probe in it.
+proc ::tobiq::includes {{top {}}} {
+    variable root
+    set lines [list \
+        ".include \"[::spice::env HEADER]\"" \
+        ".include \"[::spice::env NETLIST]\"" \
+        ".include \"$root/cells/tobiq_integrator.spice\"" \
+        ".include \"$root/cells/tobiq_inverter.spice\""]
+    if {$top eq {}} {
+        lappend lines ".include \"$root/cells/tobiq.spice\""
+    } else {
+        lappend lines $top
+    }
+    join $lines \n
+}
+
+# Text of the top cell
+proc ::tobiq::top_text {} {
+    variable root
+    set channel [open [file join $root cells tobiq.spice]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Trim pins tied to the supply or ground for step n, TA0..TA3 then TB0..TB3.
+proc ::tobiq::code_nodes {n} {
+    lassign [::trim::codes $n] ta tb
+    set nodes {}
+    foreach code [list $ta $tb] {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend nodes [expr {($code >> $bit) & 1 ? "vdd" : "0"}]
+        }
+    }
+    return $nodes
+}
+
+# The fixture around the IP. The supply is steady (dc) or ramps from 0 V in
+# 10 us (ramp). VMID comes from a VDD/2 source through 10k, IN through 1k, and
+# OUT carries the ADC's 5 pF. VPWR senses the IP's own supply current. The
+# signal is the source text between vref and sig.
+proc ::tobiq::fixture {n supply signal} {
+    if {$supply eq "ramp"} {
+        set lines [list "VSUP vdd 0 PWL(0 0 10u {vdd})" "VREF vref 0 PWL(0 0 10u {vdd/2})"]
+    } else {
+        set lines [list "VSUP vdd 0 {vdd}" "VREF vref 0 {vdd/2}"]
+    }
+    lappend lines \
+        "VPWR vdd vdd_ip 0" \
+        "RMID vref vmid 10k" \
+        $signal \
+        "RSRC sig in 1k" \
+        "XDUT vdd_ip 0 vmid in out [code_nodes $n] tobiq" \
+        "CADC out 0 5p"
+    join $lines \n
+}
+
+# Run an AC sweep at step n and measure the bandpass at OUT against IN.
+proc ::tobiq::ac_figures {n {extra {}}} {
+    variable cache
+    set key [list $n $extra]
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+    set name ac_n$n[string map {" " _ = _} $extra]
+    set text [join [list \
+        "* Tobiq AC response at trim step $n" \
+        [includes] \
+        [fixture $n dc "VSIG sig vref DC 0 AC 1"] \
+        $extra \
+        ".control" \
+        "ac dec 200 2k 200k" \
+        "write $name.raw v(out) v(in)" \
+        ".endc" \
+        ".end"] \n]
+    ::spice::run $name $text [list $name.raw]
+    set plot [::spice::plot $name.raw]
+    set freqs [::spice::real [::raw::vector $plot frequency]]
+    set mags [::spice::magnitude [::raw::vector $plot v(out)] [::raw::vector $plot v(in)]]
+    set figures [::measure::bandpass $freqs $mags]
+    dict set figures gain_20k [::measure::gain_at $freqs $mags 20e3]
+    dict set cache $key $figures
+    return $figures
+}
+
+# Run the production trim search. Returns the step, its codes and the AC
+# figures there.
+proc ::tobiq::trim {{extra {}}} {
+    variable target
+    set found [::trim::search [list apply {{extra n} {dict get [::tobiq::ac_figures $n $extra] f0}} $extra] $target]
+    set n [dict get $found n]
+    lassign [::trim::codes $n] ta tb
+    set figures [ac_figures $n $extra]
+    puts "trim: step $n (TA $ta, TB $tb), f0 [format %.4g [dict get $figures f0]] Hz after [dict size [dict get $found tried]] sweeps"
+    dict create n $n ta $ta tb $tb figures $figures
+}
+
+# Print the trim result as figures.
+proc ::tobiq::print_trim {result} {
+    figure trim_n [dict get $result n]
+    figure trim_ta [dict get $result ta]
+    figure trim_tb [dict get $result tb]
+}
+
+# Run a bench body and exit non-zero on any error, as signoff needs.
+proc ::tobiq::main {body} {
+    if {[catch {uplevel #0 $body} message options]} {
+        puts stderr "Error: $message"
+        puts stderr [dict get $options -errorinfo]
+        exit 1
+    }
+    exit 0
+}
