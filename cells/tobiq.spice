@@ -5,8 +5,8 @@
 XBIAS VDD VSS IBA IBB IBC tobiq_bias
 
 * lossy integrator A1
-XR1 IN VG1 VSS sky130_fd_pr__res_high_po w=1 l=3100 $ R1, about 0.96 Rq, makes up the post-filter loss at f0
-XRQ BP VG1 VSS sky130_fd_pr__res_high_po w=1 l=3226 $ Rq = 2R, Q of 2
+XR1 IN VG1 VSS sky130_fd_pr__res_high_po w=1 l=3000 $ R1 = Rq, the post-filter loss is made up by the OTAs' Q and gain lift
+XRQ BP VG1 VSS sky130_fd_pr__res_high_po w=1 l=3050 $ 0.945 of 2R, pre-distorted for the post-filter tilt and OTA bandwidth
 XR4 INV VG1 VSS sky130_fd_pr__res_high_po w=1 l=1613 $ R = 530k, f0 of 20 kHz with 15 pF
 XA1 VG1 BP BP VMID TA0 TA1 TA2 TA3 IBA VDD VSS tobiq_integrator
 

@@ -55,8 +55,10 @@ XS3_7 PLATE3 T3 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=
 XS3_8 PLATE3 T3 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * isolated p-well of the switches
-XDWELL VG VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=72 perim=36 $ p-well 12 x 6 um
-XDDEEP VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=216 perim=60 $ deep n-well 18 x 12 um
+* Give the well diodes area and perimeter in m2 and m. In um2 and um they
+* sink microamperes from VG that no source supplies.
+XDWELL VG VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=72e-12 perim=36e-6 $ p-well 12 x 6 um
+XDDEEP VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=216e-12 perim=60e-6 $ deep n-well 18 x 12 um
 
 * estimated wire loads
 CFB FB VSS 200f $ estimated wire load, metal3 bottom plates to substrate

@@ -1,0 +1,130 @@
+Tobiq design review
+===================
+
+The plan was reviewed before any circuit was designed, by hand analysis
+against the specification and its locked limits. A second set of cases was
+found later by reading the plan and the specification. Each finding is kept
+below with its failing case, its severity, the fix or the reason for none,
+and the bench, row or test that now covers it. Rows named here are rows of
+``signoff/tobiq.toml``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pfet_01v8 input pair needs 1.09 V of abs(Vgs) at ss, 0 C and 1 uA,
+       against 0.81 V of VDD - VMID, so the tail collapses.
+     - serious
+     - Input pair of pfet_01v8_lvt in tobiq_ota.
+     - Row ``headroom`` (bench ``headroom``, every OTA device in the
+       filter, at least 50 mV at every corner); rows ``f0``, ``q`` and
+       ``pm_*`` at ss_1v62_0C.
+   * - R2
+     - A3's inverting node sees R3 in parallel with R3 against the pair's
+       gate capacitance, a pole inside the loop bandwidth, so pm_a3 falls
+       to 21 to 42 degrees.
+     - serious
+     - Equal MIM C3 (1.5 pF) across both R3 in tobiq_inverter, R3 = R/2.
+       A2 drives C3, so its margin is measured with it.
+     - Rows ``pm_a2`` and ``pm_a3`` (bench ``loop``); row ``q`` at the
+       slow and fast corners.
+   * - R3
+     - A loop-gain probe without an OUT and FB split in the inverter could
+       only open the outer loop, which crosses unity near f0.
+     - serious
+     - tobiq_integrator and tobiq_inverter keep OUT and FB apart, and the
+       top cell hangs every load on FB. The loop bench writes its own top
+       with the probe in one junction at a time, and the phase margin
+       measurement fails on more than one unity crossing.
+     - Bench ``loop`` (prints the crossing and the least loop gain from
+       100 Hz to 100 kHz); test ``phase-margin-two-crossings``.
+   * - R4
+     - A resistive VMID divider in the power bench would add 16.2 uW to
+       the IP's power.
+     - serious
+     - VMID comes from a VDD/2 source through 10k, and power is the
+       current of a 0 V source in series with the IP's VDD pin alone.
+     - Row ``power`` (bench ``power``); test ``power-resistor``, whose
+       bench resistor is not counted.
+   * - R5
+     - A THD share of 40 dB loop gain at 20 kHz needs about 9 MHz of GBW,
+       beyond the power budget.
+     - serious as written
+     - Share restated as 26 dB of loop gain at 20 kHz with GBW of 2 to
+       4 MHz.
+     - Row ``thd`` at every corner.
+   * - R6
+     - The resistor noise factor K is about 10 at BP, not 5, and the VMID
+       source was not budgeted.
+     - minor
+     - R3 = R/2. The noise bench prints K at OUT and the share of every
+       group of devices, the VMID source among them.
+     - Row ``noise`` (bench ``noise``). ``make budget`` is not built yet
+       and is listed in signoff/pending.
+   * - R7
+     - One trim at 27 C cannot hold f0 within 2% from 0 to 85 C.
+     - minor, stretch row
+     - None. The row prints unmet with its figure.
+     - Row ``f0_tempco`` (bench ``tempco``).
+   * - R8
+     - A neighbour check at step 0 or 30 would wrap the 4-bit codes.
+     - minor
+     - The search clamps at steps 0 and 30.
+     - Tests ``trim-low-end``, ``trim-high-end`` and
+       ``trim-next-to-ends``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The ADC samples OUT with a 5 pF capacitor. If it is reset to VMID
+       before each sample at 400 kS/s, it draws charge like a 500 kOhm
+       resistor to VMID, and with Rpf of 150 kOhm the sampled gain falls
+       by about 2.3 dB.
+     - serious if the ADC resets its capacitor
+     - Not fixed yet. The sample rate, acquisition time and reset state of
+       the ADC are not stated, so the post-filter is still sized for a
+       static 5 pF load.
+     - Listed in signoff/pending under ``adc_sampling_load``.
+   * - S2
+     - A start-up shown only from a 10 us ramp may rely on coupling, and a
+       supply that rises in 10 ms would leave the reference off.
+     - serious
+     - The start-up branch of tobiq_bias acts at DC: its pull-up stack is
+       gated by the NMOS gate line, so it conducts for as long as the core
+       is off, whatever the ramp.
+     - Rows ``startup_slow`` (10 ms ramp, timed from VDD reaching
+       1.62 V) and ``startup_hold`` (released from a held zero-current
+       state), at every corner.
+   * - S3
+     - A model with its own trim search can hide an f0 error of almost 3%.
+     - serious
+     - Not built yet. The model must run at the TA and TB that the
+       transistors' search chose.
+     - Listed in signoff/pending under ``model``.
+   * - S4
+     - No run measures f0 with A1 extracted, so the binding f0 row would be
+       reported met without the drawn bank's strays.
+     - serious
+     - Not built yet. A configuration must put the extracted
+       tobiq_integrator into tobiq as A1 and run the trim and the ac bench
+       at every corner.
+     - Listed in signoff/pending under ``a1_layout``.

@@ -1,0 +1,31 @@
+# Design failures
+
+Each failure met while designing Tobiq, with its cause and the fix. Figures are schematic unless a line says otherwise.
+
+## Current reference (tobiq_bias)
+
+- **Output current read wrong in transients.** With trapezoidal integration the source currents rang from step to step, and at ss_1v62_0C the settled output read 0.346 uA or 0.473 uA depending on the step, against 0.395 uA at DC. The transient benches use `.option method=gear`.
+- **Start-up current over its 0.1 uA budget at ff.** With the pull-up gates on VSS, eight L = 20 um devices in series still drew 0.111 uA at ff_1v98_0C. The gates now sit on the NMOS gate line, which weakens the stack once the core runs, so four devices draw 27 nA.
+- **Start-up overshoot.** A W/L = 1/1 start-up pull-down drove the outputs to 1.75 uA at tt and 2.96 uA at ff on release. At W/L = 0.42/4 the peaks are 0.92 uA and 1.55 uA, for about 0.3 us more start time.
+- **Without its start-up branch the core stays off.** After a held zero state it never starts at any corner, and from a 10 us ramp it never starts at ss_1v62_0C (it starts from coupling after 35 to 60 us elsewhere). The planted fault `startup_gate_on_vss` keeps this case.
+
+## OTA (tobiq_ota)
+
+- **GBW of 1.6 MHz with 1 pF of Cc.** The undegenerated mirror pole near 0.7 MHz halves the first stage's transconductance near crossover. Cc was sized against gm1/2 (0.34 pF).
+- **Phase margin of 36 to 53 degrees with the nulling resistor near 1/gm5.** A small Cc against about 2.5 pF on OUT needs Rz of about (1 + CL/Cc)/gm5, so Rz is about 80 kOhm.
+- **Input noise of 71.8 nV/sqrt(Hz).** The kit's nfet_01v8 channel noise is 1.6 to 2.6 times the shot noise of its current, and the plain mirror alone gave 63 nV/sqrt(Hz) whatever its W/L. About 0.3 V of res_high_po degeneration under the mirror brings the OTA to 38 nV/sqrt(Hz) at tt and 43.5 at ss_1v62_85C.
+- **Systematic offset of -2 to -3 mV after degeneration.** The pair's drains sit about 0.4 V apart and the lvt pair has a low output resistance. The degeneration resistor on the output side is 4% shorter.
+- **A near 0 dB plateau above 10 MHz with Rz of 91 kOhm.** Unloaded, ss_1v62_0C crossed unity again at 14.9 MHz. Rz was cut to about 80 kOhm and Cc retuned. Note that every OTA needs 1 to 2 pF on OUT, which the bank plate, C3 and the post-filter give in the filter.
+
+## Trim bank (tobiq_capbank)
+
+- **Virtual grounds at -0.56 V and a dead filter.** The isolated p-well's junction diodes were given their area in um^2, but the kit's diode models take m^2, so a 72 um^2 junction became 72 m^2 and the operating point failed (the first whole-filter AC run read Q = 0.36 and -19.8 dB). The areas and perimeters are now in m^2 and m.
+
+## Filter (tobiq)
+
+- **Q of 2.15 and +0.34 dB at tt with Rq = 2R and R1 = 0.96 Rq.** The post-filter's tilt and the OTAs' finite bandwidth raise Q by about 7%. Rq is 0.945 of 2R and R1 equals 3000 um of the unit, which gives Q of 2.00 and 0.00 dB at tt after trim.
+
+## Testbenches
+
+- **Noise shares that did not add up.** ngspice names resistor and diode noise `onoise_r.` and `onoise_d.` but transistor noise `onoise.m.`, so the first noise bench booked no resistor. The bench now fails when the groups do not add up to the total within 2%.
+- **A noise band that missed its edge.** A decade sweep from 100 Hz never lands on 200 kHz. The sweep runs to 250 kHz and the integral stops at 200 kHz.
