@@ -31,8 +31,8 @@ XM4B STAGE1 MIRROR SINK4 VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=
 * The kit's nfet_01v8 makes 1.6 to 2 times the shot noise of its current, so an undegenerated mirror gave
 * 63 nV/rtHz at the input. About 0.3 V across each resistor brings the mirror's share to about 20 nV/rtHz.
 * XR4 is 4% shorter than XR3 to balance the pair, whose drains sit 0.4 V apart.
-XR3 SINK3 VSS VSS sky130_fd_pr__res_high_po w=1 l=920 $ about 300k
-XR4 SINK4 VSS VSS sky130_fd_pr__res_high_po w=1 l=880 $ zero systematic offset at tt
+XR3 SINK3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=634.2 $ about 300k, a width the generator draws
+XR4 SINK4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=606.6 $ 4% short of XR3, zero systematic offset at tt
 
 * output stage, 10 load units
 XM5 OUT STAGE1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5 uA near weak inversion for gm, gate area kept small
@@ -51,7 +51,7 @@ XM29 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=
 * Cc is small against the 2.5 pF at OUT, so the nulling resistor is about 8/gm of XM5, not 1/gm.
 * That puts the zero near the output pole. Keep the capacitance on OUT near 2 pF, because 20 pF
 * directly on OUT leaves under 25 degrees of margin.
-XR1 STAGE1 COMP VSS sky130_fd_pr__res_high_po w=1 l=250 $ about 80k
+XR1 STAGE1 COMP VSS sky130_fd_pr__res_high_po w=0.69 l=172.1 $ about 80k
 XC1 COMP OUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF: GBW 2.3 to 3.5 MHz
 * The mirror pole sits near 300 kHz, so GBW is set by gm1/2 and the loop gain at 20 kHz by the full gm1.
 

@@ -241,6 +241,14 @@ proc ::measure::Window {times values start stop} {
     if {[llength $times] < 2 || [llength $times] != [llength $values]} {
         error "a waveform needs two or more samples with one value each"
     }
+    # forgive rounding at the run's ends
+    set slack [expr {1e-9 * ([lindex $times end] - [lindex $times 0])}]
+    if {$start < [lindex $times 0] && $start > [lindex $times 0] - $slack} {
+        set start [lindex $times 0]
+    }
+    if {$stop > [lindex $times end] && $stop < [lindex $times end] + $slack} {
+        set stop [lindex $times end]
+    }
     if {$start < [lindex $times 0] || $stop > [lindex $times end] || $stop <= $start} {
         error "window $start to $stop s lies outside the run ([lindex $times 0] to [lindex $times end] s)"
     }

@@ -56,8 +56,10 @@ proc ::tobiq::code_nodes {n} {
 # The fixture around the IP. The supply is steady (dc) or ramps from 0 V in
 # 10 us (ramp). VMID comes from a VDD/2 source through 10k, IN through 1k, and
 # OUT carries the ADC's 5 pF. VPWR senses the IP's own supply current. The
-# signal is the source text between vref and sig.
-proc ::tobiq::fixture {n supply signal} {
+# signal is the source text between vref and sig. A sampled load connects the
+# 5 pF through the ADC's transmission gate at 400 kS/s, tracking for the first
+# half of each period and holding the sample for the second half.
+proc ::tobiq::fixture {n supply signal {load static}} {
     if {$supply eq "ramp"} {
         set lines [list "VSUP vdd 0 PWL(0 0 10u {vdd})" "VREF vref 0 PWL(0 0 10u {vdd/2})"]
     } else {
@@ -68,8 +70,21 @@ proc ::tobiq::fixture {n supply signal} {
         "RMID vref vmid 10k" \
         $signal \
         "RSRC sig in 1k" \
-        "XDUT vdd_ip 0 vmid in out [code_nodes $n] tobiq" \
-        "CADC out 0 5p"
+        "XDUT vdd_ip 0 vmid in out [code_nodes $n] tobiq"
+    if {$load eq "static"} {
+        lappend lines "CADC out 0 5p"
+    } elseif {$load eq "sampled"} {
+        lappend lines \
+            "VCLK clock_source 0 PULSE(0 {vdd} 0 1n 1n 1.248u 2.5u)" \
+            "VCLKB clockb_source 0 PULSE({vdd} 0 0 1n 1n 1.248u 2.5u)" \
+            "RCLK clock_source clock 1k" \
+            "RCLKB clockb_source clockb 1k" \
+            "XADCN out clock adc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
+            "XADCP out clockb adc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58" \
+            "CADC adc 0 5p"
+    } else {
+        error "unknown load '$load'"
+    }
     join $lines \n
 }
 

@@ -1,0 +1,39 @@
+# Tobiq into a sampling ADC after trim
+
+source [file join [file dirname [info script]] .. tcl tobiq.tcl]
+
+::tobiq::main {
+    set result [::tobiq::trim]
+    ::tobiq::print_trim $result
+    set n [dict get $result n]
+
+    # drive 200 mV rms at OUT, as the distortion bench does
+    set amplitude [expr {0.2 * sqrt(2.0) / [dict get $result figures gain_20k]}]
+    set text [join [list \
+        "* Tobiq into a sampling ADC at trim step $n" \
+        [::tobiq::includes] \
+        [::tobiq::fixture $n ramp "VSIG sig vref SIN(0 $amplitude 20k)" sampled] \
+        ".option method=gear reltol=1e-4" \
+        ".control" \
+        "tran 100n 1.51m 0 100n uic" \
+        "write sampled.raw v(adc) v(in)" \
+        ".endc" \
+        ".end"] \n]
+    ::spice::run sampled $text sampled.raw
+    set plot [::spice::plot sampled.raw]
+    set times [::raw::vector $plot time]
+
+    # read each held sample in the middle of its hold phase, over ten periods of 20 kHz
+    set start 1.0e-3
+    set sampleTimes {}
+    set samples {}
+    for {set k 0} {$k <= 200} {incr k} {
+        set t [expr {$start + $k * 2.5e-6}]
+        lappend sampleTimes $t
+        lappend samples [::measure::Sample $times [::raw::vector $plot v(adc)] [expr {$t + 1.875e-6}]]
+    }
+    set figures [::measure::thd $sampleTimes $samples 20e3 $start 10]
+    set input [::measure::tone $times [::raw::vector $plot v(in)] 20e3 20e3 $start 10]
+    ::tobiq::figure gain_db [::measure::db [expr {[dict get $figures fundamental] / $input}]]
+    ::tobiq::figure thd_db [dict get $figures thd_db]
+}
