@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise thd band power startup startup_slow startup_hold loop headroom tempco
 SIGNOFF := signoff
 
-.PHONY: all sim trim test check signoff budget layout lvs pex model-check datasheet crossings
+.PHONY: all sim trim test check signoff results budget layout lvs pex model-check datasheet crossings
 
 all: check
 
@@ -36,3 +36,8 @@ signoff:
 budget layout lvs pex model-check datasheet crossings:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
+
+# Copy the figures of the last signoff run into the README's results table.
+results:
+	@test -f build/signoff/tobiq/spec/values.csv || { echo "make results: run signoff first" >&2; exit 1; }
+	tclsh tcl/results.tcl build/signoff/tobiq/spec/values.csv "signoff run signoff/tobiq.toml on commit $$(git rev-parse --short HEAD)" README.md

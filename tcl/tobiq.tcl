@@ -79,8 +79,8 @@ proc ::tobiq::fixture {n supply signal {load static}} {
             "VCLKB clockb_source 0 PULSE({vdd} 0 0 1n 1n 1.248u 2.5u)" \
             "RCLK clock_source clock 1k" \
             "RCLKB clockb_source clockb 1k" \
-            "XADCN out clock adc 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
-            "XADCP out clockb adc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58" \
+            "XADCN out clock adc 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58" \
+            "XADCP out clockb adc vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58" \
             "CADC adc 0 5p"
     } else {
         error "unknown load '$load'"
