@@ -4,21 +4,13 @@ source [file join [file dirname [info script]] .. tcl tobiq.tcl]
 
 ::tobiq::main {
     set result [::tobiq::trim]
-    ::tobiq::print_trim $result
     set n [dict get $result n]
 
     # three tones of 50 mV at f0/4, f0 and 4 f0, in series from the mid-supply source
-    set text [join [list \
-        "* Tobiq band selection at trim step $n" \
-        [::tobiq::includes] \
-        [::tobiq::fixture $n ramp "VLOW sig_low vref SIN(0 50m 5k)\nVMIDBAND sig_mid sig_low SIN(0 50m 20k)\nVHIGH sig sig_mid SIN(0 50m 80k)"] \
-        ".option method=gear" \
-        ".control" \
-        "tran 100n 1.4m 0 100n uic" \
-        "write band.raw v(out) v(in)" \
-        ".endc" \
-        ".end"] \n]
-    ::spice::run band $text band.raw
+    set tones "VLOW sig_low vref SIN(0 50m 5k)\nVMIDBAND sig_mid sig_low SIN(0 50m 20k)\nVHIGH sig sig_mid SIN(0 50m 80k)"
+    ::tobiq::run_deck band "Tobiq band selection at trim step $n" \
+        [join [list [::tobiq::fixture $n ramp $tones] ".option method=gear"] \n] \
+        [list "tran 100n 1.4m 0 100n uic" "write band.raw v(out) v(in)"] band.raw
 
     # measure each tone over four periods of the lowest, after 0.6 ms of settling
     set plot [::spice::plot band.raw]

@@ -34,16 +34,8 @@ proc ota_devices {} {
             lappend labels "$ota.$name"
         }
     }
-    set text [join [list \
-        "* Tobiq OTA headroom at the idle operating point" \
-        [::tobiq::includes] \
-        [::tobiq::fixture 15 dc "VSIG sig vref DC 0"] \
-        ".control" \
-        "op" \
-        {*}$lets \
-        ".endc" \
-        ".end"] \n]
-    set log [::spice::run headroom $text {}]
+    set log [::tobiq::run_deck headroom "Tobiq OTA headroom at the idle operating point" \
+        [::tobiq::fixture 15 dc "VSIG sig vref DC 0"] [list op {*}$lets] {}]
 
     set worst {}
     foreach label $labels index [lsearch -all $labels *] {

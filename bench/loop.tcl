@@ -31,20 +31,12 @@ proc probed_top {instance} {
 proc loop_margin {n instance} {
     lassign [probed_top $instance] top junction
     set name loop_[string tolower $instance]
-    set text [join [list \
-        "* Tobiq loop gain of $instance at trim step $n" \
-        [::tobiq::includes $top] \
+    ::tobiq::run_deck $name "Tobiq loop gain of $instance at trim step $n" \
         [::tobiq::fixture $n dc "VSIG sig vref DC 0"] \
-        ".control" \
-        "ac dec 40 10 1g" \
-        "write ${name}_v.raw v(xdut.probe_drive) v(xdut.$junction)" \
-        "alter @v.xdut.vprobe\[acmag\]=0" \
-        "alter @i.xdut.iprobe\[acmag\]=1" \
-        "ac dec 40 10 1g" \
-        "write ${name}_i.raw v.xdut.vprobe#branch" \
-        ".endc" \
-        ".end"] \n]
-    ::spice::run $name $text [list ${name}_v.raw ${name}_i.raw]
+        [list "ac dec 40 10 1g" "write ${name}_v.raw v(xdut.probe_drive) v(xdut.$junction)" \
+            "alter @v.xdut.vprobe\[acmag\]=0" "alter @i.xdut.iprobe\[acmag\]=1" \
+            "ac dec 40 10 1g" "write ${name}_i.raw i(v.xdut.vprobe)"] \
+        [list ${name}_v.raw ${name}_i.raw] $top
     set voltage [::spice::plot ${name}_v.raw]
     set current [::spice::plot ${name}_i.raw]
     set freqs [::spice::real [::raw::vector $voltage frequency]]
@@ -62,7 +54,6 @@ proc loop_margin {n instance} {
 
 ::tobiq::main {
     set result [::tobiq::trim]
-    ::tobiq::print_trim $result
     foreach {ota instance} {a1 XA1 a2 XA2 a3 XA3} {
         set figures [loop_margin [dict get $result n] $instance]
         ::tobiq::figure pm_${ota}_deg [dict get $figures pm_deg]

@@ -29,29 +29,16 @@ proc noise_group {device} {
 
 ::tobiq::main {
     set result [::tobiq::trim]
-    ::tobiq::print_trim $result
     set n [dict get $result n]
     lassign [::trim::codes $n] ta
 
     # A spare bank at A1's code, driven across FB and VG, gives the integrating capacitance.
     set bits [lrange [::tobiq::code_nodes $n] 0 3]
-    set text [join [list \
-        "* Tobiq output noise at trim step $n" \
-        [::tobiq::includes] \
-        [::tobiq::fixture $n dc "VSIG sig vref DC 0 AC 1"] \
-        "VCFB cfb vref DC 0 AC 1" \
-        "VCVG cvg vref DC 0" \
-        "XCAP cfb cvg $bits vdd 0 tobiq_capbank" \
-        ".control" \
-        "ac lin 1 20k 20k" \
-        "let c_int = mag(i(vcvg)) / (2 * pi * 20e3)" \
-        "print c_int" \
-        "noise v(out) vsig dec 50 100 250k 1" \
-        "setplot noise1" \
-        "write noise.raw all" \
-        ".endc" \
-        ".end"] \n]
-    set log [::spice::run noise $text noise.raw]
+    set log [::tobiq::run_deck noise "Tobiq output noise at trim step $n" \
+        [join [list [::tobiq::fixture $n dc "VSIG sig vref DC 0 AC 1"] \
+            "VCFB cfb vref DC 0 AC 1" "VCVG cvg vref DC 0" "XCAP cfb cvg $bits vdd 0 tobiq_capbank"] \n] \
+        [list "ac lin 1 20k 20k" "let c_int = mag(i(vcvg)) / (2 * pi * 20e3)" "print c_int" \
+            "noise v(out) vsig dec 50 100 250k 1" "setplot noise1" "write noise.raw all"] noise.raw]
 
     # integrate the spectrum and each device's share
     set plot [::spice::plot noise.raw]

@@ -4,22 +4,13 @@ source [file join [file dirname [info script]] .. tcl tobiq.tcl]
 
 ::tobiq::main {
     set result [::tobiq::trim]
-    ::tobiq::print_trim $result
     set n [dict get $result n]
 
     # drive 200 mV rms at OUT, as the distortion bench does
-    set amplitude [expr {0.2 * sqrt(2.0) / [dict get $result figures gain_20k]}]
-    set text [join [list \
-        "* Tobiq into a sampling ADC at trim step $n" \
-        [::tobiq::includes] \
-        [::tobiq::fixture $n ramp "VSIG sig vref SIN(0 $amplitude 20k)" sampled] \
-        ".option method=gear reltol=1e-4" \
-        ".control" \
-        "tran 100n 1.51m 0 100n uic" \
-        "write sampled.raw v(adc) v(in)" \
-        ".endc" \
-        ".end"] \n]
-    ::spice::run sampled $text sampled.raw
+    set amplitude [::tobiq::full_scale_input $result]
+    ::tobiq::run_deck sampled "Tobiq into a sampling ADC at trim step $n" \
+        [join [list [::tobiq::fixture $n ramp "VSIG sig vref SIN(0 $amplitude 20k)" sampled] ".option method=gear reltol=1e-4"] \n] \
+        [list "tran 100n 1.51m 0 100n uic" "write sampled.raw v(adc) v(in)"] sampled.raw
     set plot [::spice::plot sampled.raw]
     set times [::raw::vector $plot time]
 

@@ -4,7 +4,6 @@ source [file join [file dirname [info script]] .. tcl tobiq.tcl]
 
 ::tobiq::main {
     set result [::tobiq::trim ".temp 27"]
-    ::tobiq::print_trim $result
     set n [dict get $result n]
 
     # keep the code and sweep both ends of the temperature range

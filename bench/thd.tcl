@@ -4,22 +4,13 @@ source [file join [file dirname [info script]] .. tcl tobiq.tcl]
 
 ::tobiq::main {
     set result [::tobiq::trim]
-    ::tobiq::print_trim $result
     set n [dict get $result n]
 
-    # size the input for 200 mV rms at OUT from the trimmed gain at 20 kHz
-    set amplitude [expr {0.2 * sqrt(2.0) / [dict get $result figures gain_20k]}]
-    set text [join [list \
-        "* Tobiq distortion at trim step $n" \
-        [::tobiq::includes] \
-        [::tobiq::fixture $n ramp "VSIG sig vref SIN(0 $amplitude 20k)"] \
-        ".option method=gear reltol=1e-4" \
-        ".control" \
-        "tran 50n 1.5m 0 50n uic" \
-        "write thd.raw v(out) v(in)" \
-        ".endc" \
-        ".end"] \n]
-    ::spice::run thd $text thd.raw
+    # drive 200 mV rms at OUT
+    set amplitude [::tobiq::full_scale_input $result]
+    ::tobiq::run_deck thd "Tobiq distortion at trim step $n" \
+        [join [list [::tobiq::fixture $n ramp "VSIG sig vref SIN(0 $amplitude 20k)"] ".option method=gear reltol=1e-4"] \n] \
+        [list "tran 50n 1.5m 0 50n uic" "write thd.raw v(out) v(in)"] thd.raw
 
     # take ten whole periods once the supply ramp and the filter have settled
     set plot [::spice::plot thd.raw]

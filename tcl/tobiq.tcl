@@ -88,6 +88,18 @@ proc ::tobiq::fixture {n supply signal {load static}} {
     join $lines \n
 }
 
+# Write a deck of the IP in its fixture with a control section, run it, and
+# return the log. A bench may give its own top cell.
+proc ::tobiq::run_deck {name title fixture control raws {top {}}} {
+    set text [join [list "* $title" [includes $top] $fixture ".control" {*}$control ".endc" ".end"] \n]
+    ::spice::run $name $text $raws
+}
+
+# Input amplitude that gives 200 mV rms at OUT at 20 kHz after trim.
+proc ::tobiq::full_scale_input {result} {
+    expr {0.2 * sqrt(2.0) / [dict get $result figures gain_20k]}
+}
+
 # Run an AC sweep at step n and measure the bandpass at OUT against IN.
 proc ::tobiq::ac_figures {n {extra {}}} {
     variable cache
@@ -96,17 +108,9 @@ proc ::tobiq::ac_figures {n {extra {}}} {
         return [dict get $cache $key]
     }
     set name ac_n$n[string map {" " _ = _} $extra]
-    set text [join [list \
-        "* Tobiq AC response at trim step $n" \
-        [includes] \
-        [fixture $n dc "VSIG sig vref DC 0 AC 1"] \
-        $extra \
-        ".control" \
-        "ac dec 200 2k 200k" \
-        "write $name.raw v(out) v(in)" \
-        ".endc" \
-        ".end"] \n]
-    ::spice::run $name $text [list $name.raw]
+    run_deck $name "Tobiq AC response at trim step $n" \
+        [join [list [fixture $n dc "VSIG sig vref DC 0 AC 1"] $extra] \n] \
+        [list "ac dec 200 2k 200k" "write $name.raw v(out) v(in)"] [list $name.raw]
     set plot [::spice::plot $name.raw]
     set freqs [::spice::real [::raw::vector $plot frequency]]
     set mags [::spice::magnitude [::raw::vector $plot v(out)] [::raw::vector $plot v(in)]]
@@ -116,8 +120,8 @@ proc ::tobiq::ac_figures {n {extra {}}} {
     return $figures
 }
 
-# Run the production trim search. Returns the step, its codes and the AC
-# figures there.
+# Run the production trim search and print its step and codes. Returns the
+# step, its codes and the AC figures there.
 proc ::tobiq::trim {{extra {}}} {
     variable target
     set found [::trim::search [list apply {{extra n} {dict get [::tobiq::ac_figures $n $extra] f0}} $extra] $target]
@@ -125,14 +129,10 @@ proc ::tobiq::trim {{extra {}}} {
     lassign [::trim::codes $n] ta tb
     set figures [ac_figures $n $extra]
     puts "trim: step $n (TA $ta, TB $tb), f0 [format %.4g [dict get $figures f0]] Hz after [dict size [dict get $found tried]] sweeps"
+    figure trim_n $n
+    figure trim_ta $ta
+    figure trim_tb $tb
     dict create n $n ta $ta tb $tb figures $figures
-}
-
-# Print the trim result as figures.
-proc ::tobiq::print_trim {result} {
-    figure trim_n [dict get $result n]
-    figure trim_ta [dict get $result ta]
-    figure trim_tb [dict get $result tb]
 }
 
 # Run a bench body and exit non-zero on any error, as signoff needs.
