@@ -98,12 +98,17 @@ Second review
      - The ADC samples OUT with a 5 pF capacitor. If it is reset to VMID
        before each sample at 400 kS/s, it draws charge like a 500 kOhm
        resistor to VMID, and with Rpf of 150 kOhm the sampled gain falls
-       by about 2.3 dB.
-     - serious if the ADC resets its capacitor
-     - Not fixed yet. The sample rate, acquisition time and reset state of
-       the ADC are not stated, so the post-filter is still sized for a
-       static 5 pF load.
-     - Listed in signoff/pending under ``adc_sampling_load``.
+       by 2.0 to 2.8 dB.
+     - serious
+     - The ADC interface is stated in the README: 400 kS/s, tracking for
+       half of each period, and no reset of the sampling capacitor between
+       samples. Rpf and Cpf stay at 150 kOhm and 10 pF, which cost 0.01 to
+       0.12 dB in that case. A reset within 0.2 dB would need Rpf of
+       30 kOhm or less, which gives up the post-filter's noise cut and asks
+       A1 for more current than its output stage has, so an ADC that resets
+       needs its own buffer.
+     - Rows ``sampled_gain`` and ``sampled_thd`` (bench ``sampled``, a
+       transmission gate and 5 pF switched at 400 kS/s), at every corner.
    * - S2
      - A start-up shown only from a 10 us ramp may rely on coupling, and a
        supply that rises in 10 ms would leave the reference off.

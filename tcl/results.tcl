@@ -72,7 +72,7 @@ if {$begin < 0 || $end < $begin} {
     puts stderr "$readme has no results markers"
     exit 1
 }
-set text [string replace $text [expr {$begin + 23}] [expr {$end - 1}] "[join $table \n]\n"]
+set text "[string range $text 0 [expr {$begin + 22}]][join $table \n]\n[string range $text $end end]"
 set channel [open $readme w]
 puts -nonewline $channel $text
 close $channel
