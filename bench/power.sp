@@ -1,4 +1,5 @@
 * Tobiq supply power
+.param ramp_time=10u
 .include bench/fixture.inc
 
 .option method=gear

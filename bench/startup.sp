@@ -1,4 +1,5 @@
 * Tobiq reference start-up
+.param ramp_time=10u
 .include bench/fixture.inc
 .option method=gear
 

@@ -1,4 +1,5 @@
 * Tobiq reference start-up from a held zero-current state
+.param ramp_time=10u
 .include bench/fixture.inc
 .option method=gear
 

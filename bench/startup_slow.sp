@@ -1,5 +1,6 @@
 * Tobiq reference start-up from a slow supply
-.include bench/fixture_slow.inc
+.param ramp_time=10m
+.include bench/fixture.inc
 .option method=gear
 
 * Time the start from the moment VDD passes the bottom of its range (1.62 V).
