@@ -30,7 +30,6 @@ proc noise_group {device} {
 ::tobiq::main {
     set result [::tobiq::trim]
     set n [dict get $result n]
-    lassign [::trim::codes $n] ta
 
     # A spare bank at A1's code, driven across FB and VG, gives the integrating capacitance.
     set bits [lrange [::tobiq::code_nodes $n] 0 3]
