@@ -1,24 +1,31 @@
 # Tobiq build and checks
 
 CORNER ?= tt_1v80_27C
+CONFIG := signoff/tobiq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise thd band power startup startup_slow startup_hold loop headroom tempco
 SIGNOFF := signoff
 
-.PHONY: all sim trim test check signoff results budget layout lvs pex model-check datasheet crossings
+.PHONY: all corner sim trim test check signoff results budget layout lvs pex model-check datasheet crossings
 
 all: check
 
-# Run every bench once at one corner, without mismatch samples.
-sim:
-	@for bench in $(BENCHES); do \
-		echo "== $$bench at $(CORNER)"; \
-		$(SIGNOFF) sim signoff/tobiq.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
-	done
+# Check CORNER before anything runs, because signoff empties a bench's run
+# folder before it rejects a corner name.
+corner:
+	@tclsh tcl/config.tcl corners $(CONFIG) $(CORNER)
 
-# Run the production trim search and print the codes it chose.
-trim:
-	@$(SIGNOFF) sim signoff/tobiq.toml ac --corner $(CORNER) --samples 0 | grep -E 'trim|f0_khz'
+# Run every bench of the configuration once at one corner, without mismatch samples.
+sim: corner
+	@failed=""; \
+	for bench in $$(tclsh tcl/config.tcl benches $(CONFIG)); do \
+		echo "== $$bench at $(CORNER)"; \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make sim: failed or missed at $(CORNER):$$failed" >&2; exit 1; fi
+
+# Run the production trim search and print the step, the codes and f0.
+trim: corner
+	@$(SIGNOFF) sim $(CONFIG) ac --corner $(CORNER) --samples 0
 
 test:
 	tclsh tests/all.tcl
@@ -39,5 +46,4 @@ budget layout lvs pex model-check datasheet crossings:
 
 # Copy the figures of the last signoff run into the README's results table.
 results:
-	@test -f build/signoff/tobiq/spec/values.csv || { echo "make results: run signoff first" >&2; exit 1; }
-	tclsh tcl/results.tcl build/signoff/tobiq/spec/values.csv "signoff run signoff/tobiq.toml on commit $$(git rev-parse --short HEAD)" README.md
+	tclsh tcl/results.tcl build/signoff/tobiq $(CONFIG) README.md

@@ -1,0 +1,51 @@
+# Configuration names and make's corner check
+
+source [file join [file dirname [info script]] common.tcl]
+source [file join $root tcl config.tcl]
+
+# Run make in the project and return {status output}.
+proc run_make {args} {
+    set status [catch {exec make -C $::root --no-print-directory {*}$args 2>@1} output]
+    list $status $output
+}
+
+test config-corners "corners come from the included limits file" -body {
+    cd $root
+    ::config::names tests/cases/config_top.toml corner
+} -result {tt_1v80_27C ss_1v62_85C}
+
+test config-benches "benches come from the configuration itself" -body {
+    cd $root
+    ::config::names tests/cases/config_top.toml bench
+} -result {ac}
+
+test config-missing "a missing configuration is an error" -body {
+    cd $root
+    ::config::names tests/cases/no_such_config.toml corner
+} -returnCodes error -match glob -result "cannot read configuration*"
+
+test config-wrong-kit-corner "a corner of another kit is refused by name" -body {
+    cd $root
+    set status [catch {exec tclsh tcl/config.tcl corners tests/cases/config_top.toml nokit_1v80_27C} message]
+    list $status [string match "*'nokit_1v80_27C' is not a corner*tt_1v80_27C, ss_1v62_85C*" $message]
+} -result {1 1}
+
+# A wrong corner must stop make before signoff empties any run folder.
+foreach {name target corner} {
+    sim-nokit sim nokit_1v80_27C
+    sim-typo sim tt_9v99_27C
+    trim-nokit trim nokit_1v80_27C
+    trim-not-a-corner trim trim_test
+} {
+    test make-$name "make $target refuses CORNER=$corner and leaves earlier runs alone" -setup {
+        set marker [file join $root build signoff tobiq.sim.ac earlier-run]
+        file mkdir [file dirname $marker]
+        close [open $marker w]
+    } -body {
+        lassign [run_make $target CORNER=$corner] status output
+        list [expr {$status != 0}] [string match "*'$corner' is not a corner*" $output] \
+            [string match "*SIGNOFF*" $output] [file exists $marker]
+    } -cleanup {
+        file delete $marker
+    } -result {1 1 0 1}
+}

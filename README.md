@@ -54,7 +54,7 @@ A `startup_slow` figure of 0 means that the reference was running before VDD rea
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, `tclsh` with tcllib, and `signoff`, the project's sign-off tool. Only a `SIGNOFF PASS` verdict from `signoff` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, netgen and `signoff`, the project's sign-off tool, which the chip machine image provides. `.ci/run` installs the Debian packages `tcl8.6`, `tcllib`, `make` and `patch` where they are missing. Only a `SIGNOFF PASS` verdict from `signoff` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`.
 
 Run every bench once at one corner:
 
