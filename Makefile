@@ -40,10 +40,14 @@ signoff:
 	done
 
 # Parts that are not built yet fail, so that nothing reads them as done.
-budget layout lvs pex model-check datasheet crossings:
+budget layout lvs pex model-check datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
 # Copy the figures of the last signoff run into the README's results table.
 results:
 	tclsh tcl/results.tcl build/signoff/tobiq $(CONFIG) README.md
+
+# Run each block's shortest bench at the crossings of the ranges, outside CI.
+crossings:
+	tclsh tcl/crossings.tcl $(CONFIG) doc/crossings.md

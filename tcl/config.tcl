@@ -1,9 +1,4 @@
 # Signoff configuration names
-#
-# Usage: tclsh tcl/config.tcl corners|benches CONFIG [NAME]
-# Prints the corner or bench names of a configuration and the files it
-# includes, one a line. With NAME it prints nothing and exits 1, with a
-# message that lists the names, unless NAME is one of them.
 
 namespace eval ::config {}
 
@@ -60,6 +55,7 @@ proc ::config::specs {path} {
     return $rows
 }
 
+# Print the corner or bench names one a line, or with NAME exit 1 unless it is one of them.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 2 || [llength $argv] > 3 || [lindex $argv 0] ni {corners benches}} {
         puts stderr "usage: tclsh tcl/config.tcl corners|benches CONFIG \[NAME\]"
