@@ -2,10 +2,12 @@
 
 CORNER ?= tt_1v80_27C
 CONFIG := signoff/tobiq.toml
+DRAWN := signoff/tobiq_a1.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF := signoff
 
-.PHONY: all corner sim trim test check signoff results budget layout lvs pex model-check datasheet crossings
+.PHONY: all corner sim trim test check signoff results budget layout lvs pex plot model-check datasheet crossings
 
 all: check
 
@@ -31,7 +33,7 @@ test:
 	tclsh tests/all.tcl
 
 # Tests, then signoff on every configuration; SIGNOFF FAIL stops the run.
-check: test signoff
+check: test layout signoff
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -40,7 +42,7 @@ signoff:
 	done
 
 # Parts that are not built yet fail, so that nothing reads them as done.
-budget layout lvs pex model-check datasheet:
+budget model-check datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
@@ -51,3 +53,26 @@ results:
 # Run each block's shortest bench at the crossings of the ranges, outside CI.
 crossings:
 	tclsh tcl/crossings.tcl $(CONFIG) doc/crossings.md
+
+# Draw the cells into build/layout from their scripts, the leaves first.
+layout: build/layout/tobiq_integrator.mag
+
+build/layout/tobiq_integrator.mag: build/layout/tobiq_ota.mag build/layout/tobiq_capbank.mag
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "== drawing $*"
+	@$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -f $@ || { cat build/layout/$*.log; echo "make layout: $< wrote no $@" >&2; exit 1; }
+
+# Magic DRC, netgen LVS and extraction of the drawn cells, through signoff
+lvs: layout
+	$(SIGNOFF) run $(DRAWN) --only drc,lvs
+
+pex: layout
+	$(SIGNOFF) extract $(DRAWN) tobiq_ota tobiq_capbank tobiq_integrator
+
+# Plot the drawn integrator for the documents
+plot: pex
+	$(PYTHON_EXE) layout/plot.py build/extracted/tobiq_integrator.gds tobiq_integrator doc/tobiq_integrator.png

@@ -21,15 +21,26 @@ proc ::tobiq::includes {{top {}}} {
     variable root
     set lines [list \
         ".include \"[::spice::env HEADER]\"" \
-        ".include \"[::spice::env NETLIST]\"" \
-        ".include \"$root/cells/tobiq_integrator.spice\"" \
-        ".include \"$root/cells/tobiq_inverter.spice\""]
+        ".include \"[::spice::env NETLIST]\""]
+    foreach cell {tobiq_integrator tobiq_inverter} {
+        if {![netlist_has $cell]} {
+            lappend lines ".include \"$root/cells/$cell.spice\""
+        }
+    }
     if {$top eq {}} {
         lappend lines ".include \"$root/cells/tobiq.spice\""
     } else {
         lappend lines $top
     }
     join $lines \n
+}
+
+# Whether signoff's netlist holds a cell, as it does once the cell is drawn.
+proc ::tobiq::netlist_has {cell} {
+    set channel [open [::spice::env NETLIST]]
+    set text [read $channel]
+    close $channel
+    regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text
 }
 
 # Text of the top cell
