@@ -2,7 +2,8 @@
 
 source [file join [file dirname [info script]] .. tcl tobiq.tcl]
 
-# Return the group that a device's noise is booked to.
+# Return the group that a device's noise is booked to. An extracted
+# integrator is flat, so its OTA and bank are booked together.
 proc noise_group {device} {
     foreach {pattern group} {
         *xdut.xa1.xota.* ota_a1
@@ -16,6 +17,8 @@ proc noise_group {device} {
         *xdut.xpf.* postfilter
         *xdut.xbias.* bias
         *xdut.xa?.xbank.* bank
+        *xdut.xa1.* integrator_a1
+        *xdut.xa2.* integrator_a2
         *rmid* vmid_source
         *rsrc* in_source
         *.xcap.* capacitance_probe
