@@ -22,17 +22,23 @@ XM2C STAGE1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 p
 XM2D STAGE1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * first-stage mirror
-XM3A MIRROR MIRROR SINK3 VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 fingers: 400 um2 for 1/f noise
-XM3B MIRROR MIRROR SINK3 VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM4A STAGE1 MIRROR SINK4 VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XM3
-XM4B STAGE1 MIRROR SINK4 VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Keep MIRROR = Vgs3 + I R3 at least vdsat1 + 50 mV below TAIL = VMID + |Vgs1|. Fast and hot at 1.62 V the
+* lvt pair's |Vgs| falls to 0.25 V while the bias current lifts I R3 to 0.36 V, so the mirror runs in weak inversion.
+XM3A MIRROR MIRROR SINK3 VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 units: W/L 16 in weak inversion, 400 um2 for 1/f noise
+XM3B MIRROR MIRROR SINK3 VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3C MIRROR MIRROR SINK3 VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3D MIRROR MIRROR SINK3 VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM4A STAGE1 MIRROR SINK4 VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XM3
+XM4B STAGE1 MIRROR SINK4 VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM4C STAGE1 MIRROR SINK4 VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM4D STAGE1 MIRROR SINK4 VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * mirror degeneration
 * The kit's nfet_01v8 makes 1.6 to 2 times the shot noise of its current, so an undegenerated mirror gave
 * 63 nV/rtHz at the input. About 0.3 V across each resistor brings the mirror's share to about 20 nV/rtHz.
-* XR4 is 4% shorter than XR3 to balance the pair, whose drains sit 0.4 V apart.
+* XR4 is shorter than XR3 to balance the pair, whose drains sit 0.25 V apart.
 XR3 SINK3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=634.2 $ about 300k, a width the generator draws
-XR4 SINK4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=606.6 $ 4% short of XR3, zero systematic offset at tt
+XR4 SINK4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=616.5 $ 2.8% short of XR3, zero systematic offset at tt
 
 * output stage, 10 load units
 XM5 OUT STAGE1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5 uA near weak inversion for gm, gate area kept small
