@@ -2,15 +2,23 @@
 .subckt tobiq_bias VDD VSS IBA IBB IBC
 
 * PMOS mirror
-XMP1 NG PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L, Vsd close to XMP2's
+XMP1 NC PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L for output resistance
 XMP2 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3 ND PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy into the replica
 
 * NMOS pair
 XMN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, moderate inversion at 0.5 uA
-XMN2A PG NG NS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 units, K = 4
-XMN2B PG NG NS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2C PG NG NS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2D PG NG NS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2A N2 NG NS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 units, K = 4
+XMN2B N2 NG NS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2C N2 NG NS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2D N2 NG NS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cascode
+* PG follows VDD, and without the cascode XMN2's drain did too, which moved the
+* current 8.6%/V. XRC lifts the gate 0.2 V above NG. The lift vanishes with the
+* current, so the cascode conducts for the start-up.
+XRC NC NG VSS sky130_fd_pr__res_high_po w=0.69 l=846 $ 400k, 0.2 V at 0.5 uA
+XMNC PG NC N2 VSS sky130_fd_pr__nfet_01v8 w=8 l=10 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units wide, keeps 0.14 V on XMNC and 0.18 V on XMN2 at ss_1v62_0C
 
 * Source resistor
 XR1 NS NR1 VSS sky130_fd_pr__res_high_po w=0.69 l=49.5 $ 6 segments, 143 kohm total sets 0.5 uA at tt
@@ -20,25 +28,53 @@ XR4 NR3 NR4 VSS sky130_fd_pr__res_high_po w=0.69 l=49.5
 XR5 NR4 NR5 VSS sky130_fd_pr__res_high_po w=0.69 l=49.5
 XR6 NR5 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=49.5
 
+* Degenerated replica
+* A sink's noise current is 4kT gamma gm / (1 + gm Rs)^2 + 4kT/Rs (gm Rs / (1 + gm Rs))^2,
+* close to 4kT/Rs once gm Rs is near 6. The replica matches the sinks, so ND
+* carries their gate voltage, Vgs + 0.5 uA Rs.
+XMND ND ND SD VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, matches the sinks
+XRSD SD VSS VSS sky130_fd_pr__res_high_po w=0.69 l=846 $ Rs = 400k drops 0.2 V, so gm Rs is near 6
+
+* Gate filter
+* Each OTA tail copies its sink current, and the tail noise reaches OUT most
+* strongly above f0. The filter passes the noise of the core and the replica
+* only below fc = 1 / (2 pi (Rf + Rs + 1/gm) Cf), about 15 kHz at tt. Its time
+* constant of about 10 us sets most of the start-up time, so keep Cf small.
+XRF ND NF VSS sky130_fd_pr__res_high_po w=0.69 l=2124 $ Rf = 1 Mohm, more adds its own noise below fc
+XCF1 VSS NF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 gates of 3.3 pF, in inversion with NF near 0.9 V
+XCF2 VSS NF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * Output sinks
-XMOA IBA NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy of XMN1, 0.5 uA
-XMOB IBB NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOC IBC NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOA IBA NF SA VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy of XMND, 0.5 uA
+XMOB IBB NF SB VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOC IBC NF SC VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSA SA VSS VSS sky130_fd_pr__res_high_po w=0.69 l=846 $ matches XRSD
+XRSB SB VSS VSS sky130_fd_pr__res_high_po w=0.69 l=846
+XRSC SC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=846
 
 * Start-up
-* The pull-up gates sit on NG, so the stack conducts fully while the core is off
-* and drops to a few nA once NG rises. XMS3 then releases PG.
-XMS1A SU1 NG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 in series, under 0.03 uA after start
-XMS1B SU2 NG SU1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS1C SU3 NG SU2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS1D SU NG SU3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pull-up gates sit on VSS, since on NG their 0.28 pF to the channel put VDD on the
+* core's gate line (NG moved 9 mV/V at 20 kHz). XMS3 lifts NG rather than pulling PG, so a
+* held NG keeps the replica and the sinks off too. XMS2 holds SU low once NG is up.
+XMS1A SU1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10 in series, under 0.1 uA at ff_1v98_0C
+XMS1B SU2 VSS SU1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS1C SU3 VSS SU2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS1D SU4 VSS SU3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS1E SU5 VSS SU4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS1F SU6 VSS SU5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS1G SU7 VSS SU6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS1H SU8 VSS SU7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS1I SU9 VSS SU8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS1J SU VSS SU9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS2 SU NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks far more than the pull-up once NG is up
-XMS3 PG SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, limits the start-up overshoot
+XMS3 VDD SU NG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, limits the start-up overshoot and the current into a held NG
 
 * Estimated wire loads
-CW1 NG VSS 20f $ estimated wire load, gate line to all sinks
+CW1 NG VSS 20f $ estimated wire load, gate line to the core and start-up
 CW2 PG VSS 10f $ estimated wire load
 CW3 NS VSS 10f $ estimated wire load, resistor feed
 CW4 SU VSS 5f $ estimated wire load
+CW5 NF VSS 20f $ estimated wire load, filtered gate line to all sinks
+CW6 ND VSS 5f $ estimated wire load
 
 .ends tobiq_bias
