@@ -1,5 +1,5 @@
 * Tobiq trim capacitor bank
-.subckt tobiq_capbank FB VG T0 T1 T2 T3 VDD VSS
+.subckt tobiq_capbank FB VG VMID T0 T1 T2 T3 IB VDD VSS
 
 * fixed C0
 XF1 VG FB sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55 $ unit Cu, 0.70 pF at tt; C0 is 15 units
@@ -36,29 +36,50 @@ XB3_7 PLATE3 FB sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55
 XB3_8 PLATE3 FB sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55
 
 * switches, one unit per capacitor unit
-* Tie every body to VG in the isolated p-well, because with the body on VSS
-* the switch barely conducts at ss, 0 C and 1.62 V.
-XS0_1 PLATE0 T0 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L of least Ron at ss 0 C; 8 units give 1.6 kOhm
-XS1_1 PLATE1 T1 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1_2 PLATE1 T1 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2_1 PLATE2 T2 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2_2 PLATE2 T2 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2_3 PLATE2 T2 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2_4 PLATE2 T2 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3_1 PLATE3 T3 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3_2 PLATE3 T3 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3_3 PLATE3 T3 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3_4 PLATE3 T3 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3_5 PLATE3 T3 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3_6 PLATE3 T3 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3_7 PLATE3 T3 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3_8 PLATE3 T3 VG VG sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The body sits on WELL, a few hundred mV under VG, so that no drain or source
+* junction conducts when VG moves under overload.
+XS0_1 PLATE0 T0 VG WELL sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L of least Ron at ss 0 C; 8 units give 2.6 kOhm with the body on WELL
+XS1_1 PLATE1 T1 VG WELL sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1_2 PLATE1 T1 VG WELL sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2_1 PLATE2 T2 VG WELL sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2_2 PLATE2 T2 VG WELL sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2_3 PLATE2 T2 VG WELL sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2_4 PLATE2 T2 VG WELL sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3_1 PLATE3 T3 VG WELL sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3_2 PLATE3 T3 VG WELL sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3_3 PLATE3 T3 VG WELL sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3_4 PLATE3 T3 VG WELL sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3_5 PLATE3 T3 VG WELL sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3_6 PLATE3 T3 VG WELL sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3_7 PLATE3 T3 VG WELL sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3_8 PLATE3 T3 VG WELL sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* isolated p-well of the switches
+* off-plate hold
+* An off plate is held at VMID, where an on plate sits, so it never floats and a
+* code change moves little charge. The lvt device still conducts with its gate at
+* VSS and VMID at 0.81 V.
+XH0 PLATE0 T0 HOLD NW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ least size, 25 kOhm at ss 0 C
+XH1 PLATE1 T1 HOLD NW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XH2 PLATE2 T2 HOLD NW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XH3 PLATE3 T3 HOLD NW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Return the off plates through 100k, so that their capacitance never loads
+* the OTA near its unity-gain frequency. It still holds them within 13% of
+* FB's swing at 20 kHz with every unit off.
+XRH HOLD VMID VSS sky130_fd_pr__res_high_po w=0.69 l=212.3 $ 100k
+
+* well bias
+* WELL and NW bracket every switch terminal by a few hundred mV, and each stays
+* within 1.8 V of both code levels, even at a 1.98 V supply.
+XW1 WELL IB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 50 nA from the OTA bias line
+XW2 WELL WELL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ WELL 0.37 to 0.50 V over corners
+XW3 NW WELL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XW2
+XW4 NW NW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NW 1.07 V at ss 0 C, 1.60 V at ff 1.98 V
+
+* isolated p-well and its deep n-well, both on NW
 * Give the well diodes area and perimeter in m2 and m. In um2 and um they
-* sink microamperes from VG that no source supplies.
-XDWELL VG VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=72e-12 perim=36e-6 $ p-well 12 x 6 um
-XDDEEP VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=216e-12 perim=60e-6 $ deep n-well 18 x 12 um
+* sink microamperes that no source supplies.
+XDWELL WELL NW sky130_fd_pr__model__parasitic__diode_pw2dn area=72e-12 perim=36e-6 $ p-well 12 x 6 um
+XDDEEP VSS NW sky130_fd_pr__model__parasitic__diode_ps2dn area=216e-12 perim=60e-6 $ deep n-well 18 x 12 um
 
 * estimated wire loads
 CFB FB VSS 200f $ estimated wire load, metal3 bottom plates to substrate
@@ -67,5 +88,6 @@ CPLATE0 PLATE0 VSS 10f $ estimated wire load
 CPLATE1 PLATE1 VSS 10f $ estimated wire load
 CPLATE2 PLATE2 VSS 10f $ estimated wire load
 CPLATE3 PLATE3 VSS 10f $ estimated wire load
+CHOLD HOLD VSS 10f $ estimated wire load
 
 .ends tobiq_capbank

@@ -1,7 +1,7 @@
 * Tobiq integrator
 .subckt tobiq_integrator VG OUT FB VMID T0 T1 T2 T3 IB VDD VSS
 XOTA VMID VG OUT IB VDD VSS tobiq_ota
-XBANK FB VG T0 T1 T2 T3 VDD VSS tobiq_capbank
+XBANK FB VG VMID T0 T1 T2 T3 IB VDD VSS tobiq_capbank
 
 * estimated wire loads
 CWVG VG VSS 15f $ estimated wire load, virtual ground to bank and resistors

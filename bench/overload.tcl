@@ -1,0 +1,182 @@
+# Tobiq trim bank under overload
+
+source [file join [file dirname [info script]] .. tcl tobiq.tcl]
+
+# Junction and terminal limits of the bank's devices
+set rating 1.8
+set start 0.2e-3
+set stop 0.6e-3
+
+# Return the port list of a subcircuit and the lines of its body.
+proc subckt {text name} {
+    if {![regexp -nocase -indices "\\n\\.subckt\\s+$name\\s" "\n$text" found]} {
+        error "no subcircuit $name"
+    }
+    set begin [expr {[lindex $found 0]}]
+    set end [string first "\n.ends" [string tolower "\n$text"] $begin]
+    set lines {}
+    set header {}
+    foreach line [split [string range "\n$text" $begin $end] \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {$line ne {} && [string index $line 0] ne "*"} {
+            lappend lines [regexp -all -inline {\S+} [regsub {\s*\$.*$} $line {}]]
+        }
+    }
+    set header [lindex $lines 0]
+    list [lmap port [lrange $header 2 end] {string tolower $port}] [lrange $lines 1 end]
+}
+
+# Return the nodes of one instance line, without its subcircuit name and parameters.
+proc instance_nodes {lines instance} {
+    foreach line $lines {
+        set line [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $line 0] $instance]} {
+            set nodes {}
+            foreach word [lrange $line 1 end-1] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend nodes [string tolower $word]
+            }
+            return $nodes
+        }
+    }
+    error "no instance $instance"
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Return the simulator's name of a bank net, given the bank's ports and the
+# chain of {prefix ports nodes} of the levels above it.
+proc resolve {net levels} {
+    foreach level $levels {
+        lassign $level prefix ports nodes
+        set index [lsearch -exact $ports $net]
+        if {$index < 0} {
+            return $prefix.$net
+        }
+        set net [lindex $nodes $index]
+    }
+    return $net
+}
+
+::tobiq::main {
+    set result [::tobiq::trim]
+    set n [dict get $result n]
+    set amplitude [expr {3.0 * [::tobiq::full_scale_input $result]}]
+    puts "overload: [format %.3f $amplitude] V peak at IN, three times full scale"
+
+    # read the hierarchy down to the bank
+    lassign [subckt [read_text [::spice::env NETLIST]] tobiq_capbank] bankPorts bankLines
+    lassign [subckt [read_text [file join $::tobiq::root cells tobiq_integrator.spice]] tobiq_integrator] integratorPorts integratorLines
+    lassign [subckt [::tobiq::top_text] tobiq] topPorts topLines
+    set fixture [::tobiq::fixture $n ramp "VSIG sig vref SIN(0 $amplitude 20k)"]
+    set dutNodes [instance_nodes [split $fixture \n] XDUT]
+    set bankNodes [instance_nodes $integratorLines XBANK]
+
+    # list every junction and terminal pair
+    set checks {}
+    set nets {}
+    foreach instance {xa1 xa2} {
+        set levels [list \
+            [list xdut.$instance.xbank $bankPorts $bankNodes] \
+            [list xdut.$instance $integratorPorts [instance_nodes $topLines $instance]] \
+            [list xdut $topPorts $dutNodes]]
+        foreach line $bankLines {
+            set name [string tolower [lindex $line 0]]
+            set model [string tolower [lsearch -inline -glob [string tolower $line] sky130_fd_pr__*]]
+            set terminals [lmap net [lrange $line 1 4] {resolve [string tolower $net] $levels}]
+            lassign $terminals d g s b
+            set label $instance.$name
+            if {[string match *nfet* $model]} {
+                lappend checks [list junction $label.db $d $b] [list junction $label.sb $s $b]
+            } elseif {[string match *pfet* $model]} {
+                lappend checks [list junction $label.db $b $d] [list junction $label.sb $b $s]
+            } elseif {[string match *diode* $model]} {
+                lassign $terminals anode cathode
+                lappend checks [list junction $label $cathode $anode]
+                set terminals [list $anode $cathode]
+            } else {
+                continue
+            }
+            if {[string match *fet* $model]} {
+                foreach {x y pair} [list $d $g dg $d $s ds $d $b db $g $s gs $g $b gb $s $b sb] {
+                    lappend checks [list rating $label.$pair $x $y]
+                }
+            }
+            foreach net $terminals {
+                if {$net ne "0" && $net ni $nets} {
+                    lappend nets $net
+                }
+            }
+        }
+    }
+    if {[llength $checks] == 0} {
+        error "tobiq_capbank holds no device to check"
+    }
+
+    # drop junctions tied by their own terminals
+    set checks [lmap check $checks {
+        if {[lindex $check 0] eq "junction" && [lindex $check 2] eq [lindex $check 3]} continue
+        set check
+    }]
+
+    # run three times full scale
+    ::tobiq::run_deck overload "Tobiq at three times full scale, trim step $n" \
+        [join [list $fixture ".option method=gear reltol=1e-4"] \n] \
+        [list "tran 50n $stop 0 50n uic" "write overload.raw [lmap net $nets {string cat v( $net )}]"] overload.raw
+    set plot [::spice::plot overload.raw]
+    set times [::raw::vector $plot time]
+    set waves [dict create 0 [lmap t $times {expr 0.0}]]
+    foreach net $nets {
+        dict set waves $net [::raw::vector $plot v($net)]
+    }
+
+    # junction margin is the least reverse bias, terminal margin what is left of the rating
+    set worst {}
+    foreach check $checks {
+        lassign $check kind label x y
+        set least Inf
+        foreach t $times vx [dict get $waves $x] vy [dict get $waves $y] {
+            if {$t < $start} {
+                continue
+            }
+            if {$kind eq "junction"} {
+                set margin [expr {$vx - $vy}]
+            } else {
+                set margin [expr {$rating - abs($vx - $vy)}]
+            }
+            if {$margin < $least} {
+                set least $margin
+            }
+        }
+        dict set least_of $kind $label $least
+        if {$worst eq {} || $least < [lindex $worst 2]} {
+            set worst [list $kind $label $least]
+        }
+    }
+    foreach kind {junction rating} {
+        set sorted [lsort -real -stride 2 -index 1 [dict get $least_of $kind]]
+        foreach {label least} [lrange $sorted 0 5] {
+            puts [format "%-8s %-24s %8.1f mV" $kind $label [expr {$least * 1e3}]]
+        }
+    }
+    foreach net $nets {
+        set values {}
+        foreach t $times v [dict get $waves $net] {
+            if {$t >= $start} {
+                lappend values $v
+            }
+        }
+        puts [format "%-28s %6.3f to %6.3f V" $net [::tcl::mathfunc::min {*}$values] [::tcl::mathfunc::max {*}$values]]
+    }
+    puts "worst: [lindex $worst 0] of [lindex $worst 1]"
+    ::tobiq::figure margin_mv [expr {[lindex $worst 2] * 1e3}]
+}
