@@ -67,6 +67,8 @@ XH3 PLATE3 T3 HOLD NW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.2
 * FB's swing at 20 kHz with every unit off.
 XRH HOLD VMID VSS sky130_fd_pr__res_high_po w=0.69 l=212.3 $ 100k
 
+* The wells' own junctions are left out, as extraction gives none.
+
 * well bias
 * WELL and NW bracket every switch terminal by a few hundred mV, and each stays
 * within 1.8 V of both code levels, even at a 1.98 V supply.
@@ -74,20 +76,5 @@ XW1 WELL IB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=12 nf=1 ad=0.145 as=0.145 pd
 XW2 WELL WELL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ WELL 0.37 to 0.50 V over corners
 XW3 NW WELL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XW2
 XW4 NW NW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NW 1.07 V at ss 0 C, 1.60 V at ff 1.98 V
-
-* isolated p-well and its deep n-well, both on NW
-* Give the well diodes area and perimeter in m2 and m. In um2 and um they
-* sink microamperes that no source supplies.
-XDWELL WELL NW sky130_fd_pr__model__parasitic__diode_pw2dn area=72e-12 perim=36e-6 $ p-well 12 x 6 um
-XDDEEP VSS NW sky130_fd_pr__model__parasitic__diode_ps2dn area=216e-12 perim=60e-6 $ deep n-well 18 x 12 um
-
-* estimated wire loads
-CFB FB VSS 200f $ estimated wire load, metal3 bottom plates to substrate
-CVG VG VSS 20f $ estimated wire load
-CPLATE0 PLATE0 VSS 10f $ estimated wire load
-CPLATE1 PLATE1 VSS 10f $ estimated wire load
-CPLATE2 PLATE2 VSS 10f $ estimated wire load
-CPLATE3 PLATE3 VSS 10f $ estimated wire load
-CHOLD HOLD VSS 10f $ estimated wire load
 
 .ends tobiq_capbank

@@ -21,6 +21,9 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 
 - **Virtual grounds at -0.56 V and a dead filter.** The isolated p-well's junction diodes were given their area in um^2, but the kit's diode models take m^2, so a 72 um^2 junction became 72 m^2 and the operating point failed (the first whole-filter AC run read Q = 0.36 and -19.8 dB). The areas and perimeters are now in m^2 and m.
 
+- **Off plates that floated and drifted.** An off plate was held only by its switch's leakage. It followed FB, its drain junction to the p-well on VG conducted on the negative peaks, and its mean level crept up for milliseconds. THD at ss_1v62_85C read -63.1 dB from 1.0 ms and -74.3 dB from 8 ms (thd bench, schematic, step 3). At three times full scale an off plate swung from 0.38 to 2.21 V at tt_1v80_27C, which forward-biased a junction by 516 mV and put 2.2 V across a switch (overload bench, schematic, step 13). Each off plate is now held at VMID, where an on plate sits, by an lvt pfet on its code bit. The switches' p-well (WELL) and deep n-well (NW) sit on two local levels, about 0.45 V above VSS and 0.4 V below VDD, that clear every switch terminal and stay within 1.8 V of both code levels at a 1.98 V supply. THD at ss_1v62_85C is now -77.6 dB from both 1.0 and 1.6 ms, and the least margin at three times full scale is 342 mV at tt_1v80_27C and 122 mV at ss_1v62_0C (schematic).
+- **Phase margin of 51.5 degrees with the off plates held hard.** With the hold pfets straight on VMID, every off unit loaded the OTA output near its unity-gain frequency, and pm_a2 fell to 51.5 degrees (loop bench, tt_1v80_27C, schematic). The off plates now return to VMID through 100 kOhm, which looks resistive there. pm_a2 is 76.4 degrees at tt_1v80_27C and 75.4 degrees at ss_1v62_85C. Note that the off plates' current at 20 kHz still flows in VMID's source, so peak gain at ss_1v62_85C is -0.33 dB against -0.11 dB with floating plates (ac bench, schematic, VMID through 10 kOhm).
+
 ## Filter (tobiq)
 
 - **Q of 2.15 and +0.34 dB at tt with Rq = 2R and R1 = 0.96 Rq.** The post-filter's tilt and the OTAs' finite bandwidth raise Q by about 7%. Rq is 0.945 of 2R and R1 equals 3000 um of the unit, which gives Q of 2.00 and 0.00 dB at tt after trim.
