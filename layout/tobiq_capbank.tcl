@@ -197,12 +197,18 @@ rect nwell -32.6 33.6 -30.6 57.4
 rect nwell -56.4 35.6 -47.3 55.4
 rect pwell -47.3 35.6 -32.6 55.4
 
-# tap WELL and NW
+# tap WELL and NW at both ends, for latch-up
 rect psubdiff -44.0 36.0 -36.0 37.6
 rect psc -43.6 36.9 -36.4 37.4
 rect li -43.8 36.1 -36.2 37.5
 rect mcon -43.6 36.15 -36.4 36.5
 rect m1 -43.8 36.0 -36.2 36.65
+rect psubdiff -44.0 53.6 -36.0 55.0
+rect psc -43.6 53.9 -36.4 54.7
+rect li -43.8 53.8 -36.2 54.8
+rect nsubdiff -54.0 55.8 -34.0 57.0
+rect nsc -53.6 56.2 -34.4 56.6
+rect li -53.8 56.1 -34.2 56.7
 rect nsubdiff -54.0 34.0 -34.0 35.2
 rect nsc -53.6 34.2 -34.4 34.6
 rect li -53.8 34.05 -34.2 35.15
