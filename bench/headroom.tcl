@@ -2,37 +2,84 @@
 
 source [file join [file dirname [info script]] .. tcl tobiq.tcl]
 
-# Return {name model} of every transistor in the OTA as simulated.
-proc ota_devices {} {
-    set channel [open [::spice::env NETLIST]]
+proc read_text {path} {
+    set channel [open $path]
     set text [read $channel]
     close $channel
-    if {![regexp -nocase -indices {\.subckt\s+tobiq_ota\s} $text start]} {
-        error "the netlist holds no tobiq_ota"
-    }
-    set body [string range $text [lindex $start 0] [string first "\n.ends" $text [lindex $start 0]]]
-    set devices {}
-    foreach line [split $body \n] {
-        if {[regexp -nocase {^(x\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet\S*)} $line -> name model]} {
-            lappend devices [string tolower $name] [string tolower $model]
+    return $text
+}
+
+# Return a dict of subcircuit name to its instance lines, continuations joined.
+proc subcircuits {text} {
+    set cells {}
+    set name {}
+    foreach line [split $text \n] {
+        set line [string trim [regsub {\s*\$.*$} $line {}]]
+        if {[string index $line 0] eq "+" && $name ne {}} {
+            set body [dict get $cells $name]
+            lset body end "[lindex $body end] [string range $line 1 end]"
+            dict set cells $name $body
+        } elseif {[regexp -nocase {^\.subckt\s+(\S+)} $line -> found]} {
+            set name [string tolower $found]
+            dict set cells $name {}
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set name {}
+        } elseif {$name ne {} && [regexp -nocase {^x} $line]} {
+            dict lappend cells $name [string tolower $line]
         }
     }
-    if {[llength $devices] == 0} {
-        error "tobiq_ota holds no transistor"
+    return $cells
+}
+
+# Return {path model} of every transistor under a cell, the trim bank left out.
+# A flat extracted integrator holds the bank's devices too, and each of them
+# has a terminal on the bank's isolated wells (well, nw), so those are dropped.
+proc transistors {cells cell prefix} {
+    set found {}
+    foreach line [dict get $cells $cell] {
+        set words [regexp -all -inline {\S+} $line]
+        set model [lsearch -inline -regexp $words {^sky130_fd_pr__[np]fet}]
+        if {$model ne {}} {
+            set nets [lrange $words 1 4]
+            if {[lsearch -regexp $nets {(^|[/.])(well|nw)$}] < 0} {
+                lappend found $prefix.[lindex $words 0] $model
+            }
+            continue
+        }
+        set child [lindex [lsearch -all -inline -not -glob $words *=*] end]
+        if {$child ne "tobiq_capbank" && [dict exists $cells $child]} {
+            lappend found {*}[transistors $cells $child $prefix.[lindex $words 0]]
+        }
     }
-    return $devices
+    return $found
 }
 
 ::tobiq::main {
+    # collect the OTA devices as simulated, schematic or extracted
+    set text [read_text [::spice::env NETLIST]]
+    foreach cell {tobiq_integrator tobiq_inverter} {
+        if {![::tobiq::netlist_has $cell]} {
+            append text \n [read_text [file join $::tobiq::root cells $cell.spice]]
+        }
+    }
+    set cells [subcircuits $text]
+    set devices {}
+    foreach {instance cell} {xa1 tobiq_integrator xa2 tobiq_integrator xa3 tobiq_inverter} {
+        set own [transistors $cells $cell $instance]
+        if {[llength $own] == 0} {
+            error "$instance holds no OTA transistor"
+        }
+        lappend devices {*}$own
+    }
+    puts "headroom: [expr {[llength $devices] / 2}] OTA devices in A1, A2 and A3"
+
     # print vds - vdsat of every OTA device, by magnitude, at the idle operating point
     set lets {}
     set labels {}
-    foreach ota {xa1 xa2 xa3} {
-        foreach {name model} [ota_devices] {
-            set device "@m.xdut.$ota.xota.$name.m$model"
-            lappend lets "let h[llength $labels] = abs($device\[vds\]) - abs($device\[vdsat\])" "print h[llength $labels]"
-            lappend labels "$ota.$name"
-        }
+    foreach {path model} $devices {
+        set device "@m.xdut.$path.m$model"
+        lappend lets "let h[llength $labels] = abs($device\[vds\]) - abs($device\[vdsat\])" "print h[llength $labels]"
+        lappend labels $path
     }
     set log [::tobiq::run_deck headroom "Tobiq OTA headroom at the idle operating point" \
         [::tobiq::fixture 15 dc "VSIG sig vref DC 0"] [list op {*}$lets] {}]
@@ -42,7 +89,7 @@ proc ota_devices {} {
         if {![regexp -line "^h$index\\s*=\\s*(\\S+)" $log -> margin]} {
             error "the headroom run printed no margin for $label"
         }
-        puts [format "%-16s %7.1f mV" $label [expr {$margin * 1e3}]]
+        puts [format "%-20s %7.1f mV" $label [expr {$margin * 1e3}]]
         if {$worst eq {} || $margin < [lindex $worst 1]} {
             set worst [list $label $margin]
         }
