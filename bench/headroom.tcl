@@ -33,7 +33,8 @@ proc subcircuits {text} {
 
 # Return {path model} of every transistor under a cell, the trim bank left out.
 # A flat extracted integrator holds the bank's devices too, and each of them
-# has a terminal on the bank's isolated wells (well, nw), so those are dropped.
+# has a terminal on the bank's isolated wells (well, nw, or xbank_well once
+# extraction flattens the names), so those are dropped.
 proc transistors {cells cell prefix} {
     set found {}
     foreach line [dict get $cells $cell] {
@@ -41,7 +42,7 @@ proc transistors {cells cell prefix} {
         set model [lsearch -inline -regexp $words {^sky130_fd_pr__[np]fet}]
         if {$model ne {}} {
             set nets [lrange $words 1 4]
-            if {[lsearch -regexp $nets {(^|[/.])(well|nw)$}] < 0} {
+            if {[lsearch -regexp $nets {(^|[/._])(well|nw)$}] < 0} {
                 lappend found $prefix.[lindex $words 0] $model
             }
             continue
