@@ -31,7 +31,8 @@ proc subcircuits {text} {
     return $cells
 }
 
-# Return {path model} of every transistor under a cell, the trim bank left out.
+# Return {path model} of every transistor under a cell, the trim bank and the
+# drawn dummies (drain and source on one net, so vds is zero) left out.
 # A flat extracted integrator holds the bank's devices too, and each of them
 # has a terminal on the bank's isolated wells (well, nw, or xbank_well once
 # extraction flattens the names), so those are dropped.
@@ -42,6 +43,9 @@ proc transistors {cells cell prefix} {
         set model [lsearch -inline -regexp $words {^sky130_fd_pr__[np]fet}]
         if {$model ne {}} {
             set nets [lrange $words 1 4]
+            if {[lindex $nets 0] eq [lindex $nets 2]} {
+                continue
+            }
             if {[lsearch -regexp $nets {(^|[/._])(well|nw)$}] < 0} {
                 lappend found $prefix.[lindex $words 0] $model
             }
