@@ -61,11 +61,4 @@ XR1 STAGE1 COMP VSS sky130_fd_pr__res_high_po w=0.69 l=172.1 $ about 80k
 XC1 COMP OUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF: A2's loop crosses unity at 1.97 MHz at ss_1v62_0C and 3.32 MHz at ff_1v98_0C (loop bench, schematic)
 * The mirror pole sits near 300 kHz, so GBW is set by gm1/2 and the loop gain at 20 kHz by the full gm1.
 
-* estimated wire loads
-CW1 TAIL VSS 10f $ estimated wire load
-CW2 MIRROR VSS 10f $ estimated wire load
-CW3 STAGE1 VSS 10f $ estimated wire load
-CW4 COMP VSS 5f $ estimated wire load
-CW5 IB VSS 10f $ estimated wire load
-
 .ends tobiq_ota

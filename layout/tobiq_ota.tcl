@@ -1,0 +1,368 @@
+# Tobiq OTA layout
+
+set folder build/layout
+file mkdir $folder
+file delete {*}[glob -nocomplain $folder/tobiq_ota*.mag]
+addpath $folder
+snap internal
+
+# Paint one rectangle, in um. Internal units are 5 nm.
+proc rect {layer x1 y1 x2 y2} {
+    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 200)}}]
+    paint $layer
+}
+
+# Paint a square centred on x y.
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Join metal1 to metal2 at x y.
+proc via1 {x y} {
+    square m1 $x $y 0.32
+    square m2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+# Join metal2 to metal3 at x y.
+proc via2 {x y} {
+    square m2 $x $y 0.4
+    square m3 $x $y 0.4
+    square via2 $x $y 0.32
+}
+
+# Join metal3 to metal4 at x y.
+proc via3 {x y} {
+    square m3 $x $y 0.4
+    square m4 $x $y 0.4
+    square via3 $x $y 0.32
+}
+
+# Horizontal and vertical wires, centred on y or x.
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# Draw one kit device in a cell of its own.
+proc device {name generator args} {
+    global folder
+    load $name -silent
+    set parameters [sky130::${generator}_defaults]
+    foreach {key value} $args {
+        dict set parameters $key $value
+    }
+    sky130::${generator}_draw $parameters
+    save $folder/$name
+}
+
+# Place a cell with its origin at x y.
+proc place {name x y} {
+    box values [expr {round($x * 200)}] [expr {round($y * 200)}] [expr {round($x * 200)}] [expr {round($y * 200)}]
+    getcell $name child 0 0
+}
+
+proc label_port {name layer x1 y1 x2 y2} {
+    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 200)}}]
+    label $name FreeSans 0.4 0 0 0 c $layer
+    port make
+}
+
+# Drop a via1 at x on the bus of each net in a row.
+proc tap {x net buses} {
+    via1 $x [dict get $buses $net]
+}
+
+# generate the devices
+set guard {guard 1 viagl 100 viagr 100}
+device tobiq_ota_load sky130_fd_pr__pfet_01v8 w 8 l 4 topc 1 botc 0 {*}$guard
+device tobiq_ota_pair_inn sky130_fd_pr__pfet_01v8_lvt w 12.5 l 4 nf 2 topc 1 botc 0 {*}$guard
+device tobiq_ota_pair_inp sky130_fd_pr__pfet_01v8_lvt w 12.5 l 4 nf 2 topc 0 botc 1 {*}$guard
+device tobiq_ota_mirror sky130_fd_pr__nfet_01v8 w 20 l 5 topc 1 botc 0 {*}$guard
+device tobiq_ota_output sky130_fd_pr__nfet_01v8 w 16 l 1 topc 1 botc 0 {*}$guard
+device tobiq_ota_r3 sky130_fd_pr__res_high_po_0p69 w 0.69 l 37.31 guard 0
+device tobiq_ota_r4 sky130_fd_pr__res_high_po_0p69 w 0.69 l 36.27 guard 0
+device tobiq_ota_r1 sky130_fd_pr__res_high_po_0p69 w 0.69 l 34.42 guard 0
+device tobiq_ota_cc sky130_fd_pr__cap_mim_m3_1 w 13 l 13
+
+load tobiq_ota -silent
+
+# Trunks on metal3, one a net, and the metal4 links between the two halves
+set trunk [dict create VDD 1.15 VSS 2.15 OUT 8.7 TAIL 14.15 IB 15.15 SINK3 20.45 SINK4 23.1 \
+    MIRROR 28.3 STAGE1 30.45 TAIL_R 43.8 MIRROR_R 48.1 STAGE1_R 51.35 INN 53.5 INP 57.8]
+set reach [dict create]
+proc drop {net y} {
+    global trunk reach
+    via2 [dict get $trunk $net] $y
+    dict lappend reach $net $y
+}
+
+puts "tobiq_ota: placing the load mirror"
+
+# load mirror: XM10 (R), the tail (T) and the output load (O), a dummy (D) at each end
+# Rows in every block stand 0.5 um apart, because abutted rings leave their metal1 and contacts too close.
+set patterns {
+    {D O T O T O D}
+    {D O O R O O D}
+    {D O T O T O D}
+}
+set drainNet {O OUT T TAIL R IB}
+foreach row $patterns k {0 1 2} {
+    set yc [expr {53.655 + 9.81 * $k}]
+    set buses [dict create VDD [expr {$yc - 3.3}] OUT [expr {$yc - 2.0}] TAIL [expr {$yc - 0.7}] IB [expr {$yc + 0.6}]]
+    set gate [expr {$yc + 4.14}]
+    foreach kind $row i {0 1 2 3 4 5 6} {
+        set xc [expr {2.715 + 5.43 * $i}]
+        place tobiq_ota_load $xc $yc
+        tap [expr {$xc - 2.145}] VDD $buses
+        if {$kind eq "D"} {
+            tap [expr {$xc + 2.145}] VDD $buses
+            if {$i == 0} {
+                rect m1 [expr {$xc - 2.7}] [expr {$yc + 4.025}] [expr {$xc - 1.9}] [expr {$yc + 4.255}]
+            } else {
+                rect m1 [expr {$xc + 1.9}] [expr {$yc + 4.025}] [expr {$xc + 2.7}] [expr {$yc + 4.255}]
+            }
+        } else {
+            tap [expr {$xc + 2.145}] [dict get $drainNet $kind] $buses
+            via1 $xc $gate
+        }
+    }
+    for {set i 0} {$i <= 7} {incr i} {
+        tap [expr {5.43 * $i}] VDD $buses
+    }
+    set nets [expr {$k == 1 ? {VDD OUT IB} : {VDD OUT TAIL}}]
+    foreach net $nets {
+        hwire m2 -0.2 38.2 [dict get $buses $net] 0.32
+        drop $net [dict get $buses $net]
+    }
+    hwire m2 -0.2 38.2 $gate 0.32
+    drop IB $gate
+}
+
+puts "tobiq_ota: placing the input pair"
+
+# input pair, common centroid: XM1 (A) on INN, XM2 (B) on INP
+set patterns {
+    {B A A B}
+    {A B B A}
+}
+foreach row $patterns k {0 1} {
+    set yc [expr {55.905 + 14.31 * $k}]
+    set buses [dict create TAIL [expr {$yc - 4.0}] MIRROR [expr {$yc - 1.5}] STAGE1 [expr {$yc + 1.0}]]
+    foreach kind $row i {0 1 2 3} {
+        set xc [expr {45.36 + 9.72 * $i}]
+        if {$kind eq "A"} {
+            place tobiq_ota_pair_inn $xc $yc
+            tap $xc MIRROR $buses
+            set gate [expr {$yc + 6.39}]
+        } else {
+            place tobiq_ota_pair_inp $xc $yc
+            tap $xc STAGE1 $buses
+            set gate [expr {$yc - 6.39}]
+        }
+        tap [expr {$xc - 4.29}] TAIL $buses
+        tap [expr {$xc + 4.29}] TAIL $buses
+        via1 [expr {$xc - 2.145}] $gate
+        via1 [expr {$xc + 2.145}] $gate
+    }
+    for {set i 0} {$i <= 4} {incr i} {
+        tap [expr {40.5 + 9.72 * $i}] TAIL $buses
+    }
+    foreach net {TAIL MIRROR STAGE1} {
+        hwire m2 40.3 79.6 [dict get $buses $net] 0.32
+    }
+    drop TAIL_R [dict get $buses TAIL]
+    drop MIRROR_R [dict get $buses MIRROR]
+    drop STAGE1_R [dict get $buses STAGE1]
+    foreach {net offset} {INN 6.39 INP -6.39} {
+        hwire m2 40.3 79.6 [expr {$yc + $offset}] 0.32
+        drop $net [expr {$yc + $offset}]
+    }
+}
+
+puts "tobiq_ota: placing the first-stage mirror"
+
+# first-stage mirror: XM3 (A) and XM4 (B) interdigitated, a dummy (D) at each end
+set patterns {
+    {D B A B A D}
+    {D A B A B D}
+}
+set sourceNet {A SINK3 B SINK4}
+set drainNet {A MIRROR B STAGE1}
+foreach row $patterns k {0 1} {
+    set yc [expr {10.63 + 21.76 * $k}]
+    set buses [dict create VSS [expr {$yc - 8.0}] SINK3 [expr {$yc - 5.5}] SINK4 [expr {$yc - 4.3}] \
+        MIRROR [expr {$yc - 1.5}] OUT [expr {$yc + 1.5}] STAGE1 [expr {$yc + 6.12}]]
+    set gate [expr {$yc + 10.12}]
+    foreach kind $row i {0 1 2 3 4 5} {
+        set xc [expr {3.215 + 6.43 * $i}]
+        place tobiq_ota_mirror $xc $yc
+        if {$kind eq "D"} {
+            tap [expr {$xc - 2.645}] VSS $buses
+            tap [expr {$xc + 2.645}] VSS $buses
+            if {$i == 0} {
+                rect m1 [expr {$xc - 3.2}] [expr {$yc + 10.005}] [expr {$xc - 2.4}] [expr {$yc + 10.235}]
+            } else {
+                rect m1 [expr {$xc + 2.4}] [expr {$yc + 10.005}] [expr {$xc + 3.2}] [expr {$yc + 10.235}]
+            }
+        } else {
+            tap [expr {$xc - 2.645}] [dict get $sourceNet $kind] $buses
+            tap [expr {$xc + 2.645}] [dict get $drainNet $kind] $buses
+            via1 $xc $gate
+        }
+    }
+    for {set i 0} {$i <= 6} {incr i} {
+        tap [expr {6.43 * $i}] VSS $buses
+    }
+    foreach net {SINK3 SINK4 MIRROR STAGE1} {
+        hwire m2 -0.2 38.8 [dict get $buses $net] 0.32
+        drop $net [dict get $buses $net]
+    }
+    hwire m2 -0.2 38.8 $gate 0.32
+    drop MIRROR $gate
+    drop VSS [dict get $buses VSS]
+    if {$k == 1} {
+        hwire m2 -0.2 38.8 [dict get $buses VSS] 0.32
+    }
+}
+
+puts "tobiq_ota: placing the output device"
+
+# output device XM5 beside the mirror, on the bottom row's buses
+place tobiq_ota_output 40.8 8.63
+via1 40.155 2.63
+via1 39.585 2.63
+via1 42.015 2.63
+via1 41.445 12.13
+via1 40.8 16.75
+hwire m2 -0.2 84.9 2.63 0.32
+hwire m2 -0.2 41.6 12.13 0.32
+drop OUT 12.13
+hwire m2 38.8 41.0 16.75 0.32
+
+puts "tobiq_ota: placing the resistors"
+
+# resistor row: dummy, XR3 (A) and XR4 (B) interdigitated in 17 segments each, dummy, XR1 in 5 segments
+proc rx {index} {expr {43.585 + 1.17 * $index}}
+set base 6.7
+for {set index 0} {$index <= 40} {incr index} {
+    if {$index == 0 || $index == 35 || ($index < 35 && $index % 2 == 1)} {
+        place tobiq_ota_r3 [rx $index] [expr {$base + 18.655}]
+    } elseif {$index < 35} {
+        place tobiq_ota_r4 [rx $index] [expr {$base + 18.135}]
+    } else {
+        place tobiq_ota_r1 [rx $index] [expr {$base + 17.21}]
+    }
+}
+
+# short each dummy end to end and tie it to VSS
+foreach index {0 35} {
+    rect m1 [expr {[rx $index] - 0.295}] 2.4 [expr {[rx $index] + 0.295}] 46.06
+    via1 [rx $index] 2.63
+}
+
+# chain the segments, top and bottom in turn
+for {set k 1} {$k < 17} {incr k} {
+    foreach first [list [expr {2 * $k - 1}] [expr {2 * $k}]] {
+        if {$first % 2 == 1} {
+            set y [expr {$k % 2 ? 45.82 : 4.95}]
+        } else {
+            set y [expr {$k % 2 ? 43.43 : 6.45}]
+        }
+        via1 [rx $first] $y
+        via1 [rx [expr {$first + 2}]] $y
+        hwire m2 [rx $first] [rx [expr {$first + 2}]] $y 0.32
+    }
+}
+
+# XR3 and XR4 start on the mirror's source buses and end together on the dummy
+hwire m2 -0.2 [expr {[rx 1] + 0.2}] 5.13 0.32
+via1 [rx 1] 5.13
+hwire m2 -0.2 [expr {[rx 2] + 0.2}] 6.33 0.32
+via1 [rx 2] 6.33
+rect m1 [expr {[rx 33] - 0.295}] 44.3 [expr {[rx 35] + 0.295}] 45.0
+
+# XR1: adjacent segments joined on metal1
+rect m1 [expr {[rx 36] - 0.295}] 41.5 [expr {[rx 37] + 0.295}] 43.0
+rect m1 [expr {[rx 38] - 0.295}] 41.5 [expr {[rx 39] + 0.295}] 43.0
+rect m1 [expr {[rx 37] - 0.295}] 4.9 [expr {[rx 38] + 0.295}] 6.5
+rect m1 [expr {[rx 39] - 0.295}] 4.9 [expr {[rx 40] + 0.295}] 6.5
+
+# XR1 from STAGE1 at the bottom, on a metal4 link
+via1 [rx 36] 5.2
+vwire m2 [rx 36] 3.2 5.36 0.4
+via2 [rx 36] 3.5
+hwire m3 [rx 36] [expr {[rx 36] + 0.8}] 3.5 0.4
+via3 [expr {[rx 36] + 0.6}] 3.5
+hwire m4 [dict get $trunk STAGE1] [expr {[rx 36] + 0.8}] 3.5 0.4
+dict lappend reach STAGE1 3.5
+via3 [dict get $trunk STAGE1] 3.5
+via3 [dict get $trunk STAGE1_R] 3.5
+dict lappend reach STAGE1_R 3.5
+
+puts "tobiq_ota: placing Cc"
+
+# Cc above XR1: top plate (metal4) on COMP, bottom plate (metal3) on OUT
+place tobiq_ota_cc 89.0 56.2
+via1 [rx 40] 42.0
+vwire m2 [rx 40] 41.84 43.1 0.4
+via2 [rx 40] 42.8
+vwire m3 [rx 40] 42.6 43.8 0.4
+via3 [rx 40] 43.6
+vwire m4 [rx 40] 43.4 50.5 0.4
+hwire m3 80.6 81.7 56.2 0.4
+via3 80.8 56.2
+
+# links between the halves on metal4
+foreach {net y right} {TAIL 72.0 TAIL_R MIRROR 47.5 MIRROR_R OUT 56.2 {}} {
+    set x1 [dict get $trunk $net]
+    via3 $x1 $y
+    dict lappend reach $net $y
+    if {$right eq ""} {
+        hwire m4 $x1 80.8 $y 0.4
+    } else {
+        set x2 [dict get $trunk $right]
+        via3 $x2 $y
+        dict lappend reach $right $y
+        hwire m4 $x1 $x2 $y 0.4
+    }
+}
+
+# draw the trunks over every via they take
+dict for {net ys} $reach {
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    vwire m3 [dict get $trunk $net] $low $high 0.4
+}
+
+# ports
+foreach net {VDD VSS OUT IB INN INP} {
+    set ys [dict get $reach $net]
+    set x [dict get $trunk $net]
+    set y [tcl::mathfunc::max {*}$ys]
+    label_port $net m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+save $folder/tobiq_ota
+puts "tobiq_ota: wrote $folder/tobiq_ota.mag"
+
+# check
+select top cell
+puts "tobiq_ota: bounding box [lmap value [box values] {format %.3f [expr {$value / 200.0}]}] um"
+drc check
+drc catchup
+set count [drc listall count total]
+puts "tobiq_ota: DRC count $count"
+foreach {why boxes} [drc listall why] {
+    puts "  $why: [llength $boxes]"
+    foreach area [lrange $boxes 0 5] {
+        puts "    at [lmap value $area {format %.3f [expr {$value / 200.0}]}] um"
+    }
+}
+quit -noprompt
