@@ -58,7 +58,7 @@ XM29 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=
 * That puts the zero near the output pole. Keep the capacitance on OUT near 2 pF, because 20 pF
 * directly on OUT leaves under 25 degrees of margin.
 XR1 STAGE1 COMP VSS sky130_fd_pr__res_high_po w=0.69 l=172.1 $ about 80k
-XC1 COMP OUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF: A2's loop crosses unity at 1.97 MHz at ss_1v62_0C and 3.32 MHz at ff_1v98_0C (loop bench, schematic)
+XC1 COMP OUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF: A2's loop crosses unity at 1.98 MHz at ss_1v62_0C and 3.34 MHz at ff_1v98_0C (loop bench, schematic)
 * The mirror pole sits near 300 kHz, so GBW is set by gm1/2 and the loop gain at 20 kHz by the full gm1.
 
 .ends tobiq_ota

@@ -16,7 +16,7 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 - **Input noise of 71.8 nV/sqrt(Hz).** The kit's nfet_01v8 channel noise is 1.6 to 2.6 times the shot noise of its current, and the plain mirror alone gave 63 nV/sqrt(Hz) whatever its W/L. About 0.3 V of res_high_po degeneration under the mirror brings the OTA to 38 nV/sqrt(Hz) at tt and 43.5 at ss_1v62_85C.
 - **Systematic offset of -2 to -3 mV after degeneration.** The pair's drains sit about 0.4 V apart and the lvt pair has a low output resistance. The degeneration resistor on the output side is 4% shorter.
 - **A near 0 dB plateau above 10 MHz with Rz of 91 kOhm.** Unloaded, ss_1v62_0C crossed unity again at 14.9 MHz. Rz was cut to about 80 kOhm and Cc retuned. Note that every OTA needs 1 to 2 pF on OUT, which the bank plate, C3 and the post-filter give in the filter.
-- **Input pair out of saturation at ff_1v62_85C.** The headroom bench at ff_1v62_85C (schematic) read -45.1 mV of vds - vdsat on XM1A to XM1D in all three OTAs, and the loop bench there gave A3 a least loop gain of 7.87. Fast and hot at 1.62 V the lvt pair's |Vgs| falls to 0.25 V, so TAIL sits at 1.06 V, while the bias current lifts the drop across XR3 to 0.36 V and the 10/20 mirror in moderate inversion needs 0.66 V on top, which puts MIRROR at 1.02 V. The mirror is now four 20/5 units a side (W/L 16 with the same 400 um^2 of gate) in weak inversion, which brings MIRROR down to 0.87 V there. XR4 was retuned to 2.8% short of XR3 for zero offset at tt. With the held bank plates and the filtered reference in place, the headroom bench reads a least margin of 116.8 mV at ff_1v62_85C and 187.6 mV at ss_1v62_0C, and its ten mismatch samples stay above 108.2 mV and 185.2 mV there. The loop bench gives A3 a least loop gain of 26.4 at ss_1v62_0C and 45.4 at ff_1v62_85C, and the least phase margin is A2's 66.7 degrees at ff_1v62_85C. After trim the ac bench reads 19.89 kHz, Q of 1.97 and +0.01 dB at ff_1v62_85C, and 19.77 kHz, Q of 2.00 and -0.26 dB at ss_1v62_0C (all schematic).
+- **Input pair out of saturation at ff_1v62_85C.** The headroom bench at ff_1v62_85C (schematic) read -45.1 mV of vds - vdsat on XM1A to XM1D in all three OTAs, and the loop bench there gave A3 a least loop gain of 7.87. Fast and hot at 1.62 V the lvt pair's |Vgs| falls to 0.25 V, so TAIL sits at 1.06 V, while the bias current lifts the drop across XR3 to 0.36 V and the 10/20 mirror in moderate inversion needs 0.66 V on top, which puts MIRROR at 1.02 V. The mirror is now four 20/5 units a side (W/L 16 with the same 400 um^2 of gate) in weak inversion, which brings MIRROR down to 0.87 V there. XR4 was retuned to 2.8% short of XR3 for zero offset at tt. With the held bank plates and the filtered reference in place, the headroom bench reads a least margin of 116.8 mV at ff_1v62_85C and 187.6 mV at ss_1v62_0C, and its ten mismatch samples stay above 108.2 mV and 185.2 mV there. The loop bench gives A3 a least loop gain of 26.5 at ss_1v62_0C and 45.5 at ff_1v62_85C, and the least phase margin is A2's 67.2 degrees at ff_1v62_85C. After trim the ac bench reads 19.89 kHz, Q of 1.97 and +0.01 dB at ff_1v62_85C, and 19.77 kHz, Q of 2.00 and -0.26 dB at ss_1v62_0C (all schematic).
 - **Guard rings abutted row to row.** The generator stops a ring's metal1 strip 25 nm short of its cell edge, so rows whose rings were made to coincide left metal1 0.05 um apart and contacts closer than 0.19 um in Magic's DRC. Rows in every block of the drawn OTA stand 0.5 um apart, which keeps the n-wells of one block merged.
 - **Headroom of -48.1 mV on the drawn OTA's dummies.** With the extracted OTA in the filter the headroom bench read -48.1 mV at ff_1v62_85C and -36.7 mV at ss_1v62_0C. Every such device is a dummy at the end of a mirror row, with drain, source and gate on one rail, so its vds is zero. The worst working device reads 104.5 mV at ff_1v62_85C (the input pair) and 186.8 mV at ss_1v62_0C (extracted). The bench must skip devices whose drain and source share a net before the OTA's layout key goes into the filter's configuration.
 
