@@ -341,13 +341,14 @@ dict for {net ys} $reach {
     vwire m3 [dict get $trunk $net] $low $high 0.4
 }
 
-# ports
-foreach net {VDD VSS OUT IB INN INP} {
-    set ys [dict get $reach $net]
+# ports at the cell's edges, VSS at the bottom and the rest at the top
+foreach net {VDD OUT IB INN INP} {
     set x [dict get $trunk $net]
-    set y [tcl::mathfunc::max {*}$ys]
-    label_port $net m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    vwire m3 $x [tcl::mathfunc::max {*}[dict get $reach $net]] 78.0 0.4
+    label_port $net m3 [expr {$x - 0.2}] 77.6 [expr {$x + 0.2}] 78.0
 }
+vwire m3 [dict get $trunk VSS] 0.0 2.63 0.4
+label_port VSS m3 1.95 0.0 2.35 0.4
 
 save $folder/tobiq_ota
 puts "tobiq_ota: wrote $folder/tobiq_ota.mag"
