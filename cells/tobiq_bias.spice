@@ -17,8 +17,10 @@ XMN2D N2 NG NS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58
 * PG follows VDD, and without the cascode XMN2's drain did too, which moved the
 * current 8.6%/V. XRC lifts the gate 0.2 V above NG. The lift vanishes with the
 * current, so the cascode conducts for the start-up.
+* Keep XMNC's gate small. Its drain is PG, and a large channel couples VDD
+* into N2 and NC in step with frequency, which the core then copies to the sinks.
 XRC NC NG VSS sky130_fd_pr__res_high_po w=0.69 l=846 $ 400k, 0.2 V at 0.5 uA
-XMNC PG NC N2 VSS sky130_fd_pr__nfet_01v8 w=8 l=10 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units wide, keeps 0.14 V on XMNC and 0.18 V on XMN2 at ss_1v62_0C
+XMNC PG NC N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vds of 0.17 V on XMNC and 0.16 V on XMN2 at ss_1v62_0C (psrr operating point, schematic)
 
 * Source resistor
 XR1 NS NR1 VSS sky130_fd_pr__res_high_po w=0.69 l=49.5 $ 6 segments, 143 kohm total sets 0.5 uA at tt
