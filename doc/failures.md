@@ -5,15 +5,39 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 ## Current reference (tobiq_bias)
 
 - **Output current read wrong in transients.** With trapezoidal integration the source currents rang from step to step, and at ss_1v62_0C the settled output read 0.346 uA or 0.473 uA depending on the step, against 0.395 uA at DC. The transient benches use `.option method=gear`.
-- **Start-up current over its 0.1 uA budget at ff.** With the pull-up gates on VSS, eight L = 20 um devices in series still drew 0.111 uA at ff_1v98_0C. The gates now sit on the NMOS gate line, which weakens the stack once the core runs, so four devices draw 27 nA.
+- **Start-up current over its 0.1 uA budget at ff.** With the pull-up gates on VSS, eight L = 20 um devices in series still drew 0.111 uA at ff_1v98_0C. The gates were then put on the NMOS gate line, which weakens the stack once the core runs, so four devices drew 27 nA. Their 0.28 pF of gate put VDD on that line (NG moved 9 mV/V at 20 kHz), so the gates are back on VSS and the stack is ten devices long. It draws 88.8 nA at ff_1v98_0C (psrr operating point, schematic).
 - **Start-up overshoot.** A W/L = 1/1 start-up pull-down drove the outputs to 1.75 uA at tt and 2.96 uA at ff on release. At W/L = 0.42/4 the peaks are 0.92 uA and 1.55 uA, for about 0.3 us more start time.
 - **Without its start-up branch the core stays off.** After a held zero state it never starts at any corner, and from a 10 us ramp it never starts at ss_1v62_0C (it starts from coupling after 35 to 60 us elsewhere). The planted fault `startup_gate_on_vss` keeps this case.
+- **Output noise that rose with temperature through the reference.** Every OTA copies the reference's current into its tail and second stage, and the copied noise reaches OUT most strongly above f0. The first circuit read 78.0 uV at tt_1v62_85C, 45.9 uV of it from the reference, and 87.5 uV at ff_1v80_85C with res and cap low, against 53 to 60 uV at 0 and 27 C (design review, T2). The sinks now have 400 kOhm under their sources, which brings their own noise near 4kT/Rs, and they take their gate from a degenerated replica through 1 MOhm and 6.6 pF. The noise bench now gives the figures below (schematic).
+
+  | Corner | Output noise | From the reference |
+  |---|---|---|
+  | tt_1v80_27C | 54.9 uV | 4.9 uV |
+  | ss_1v62_85C | 61.7 uV | 5.7 uV |
+  | ff_1v98_0C | 50.3 uV | 4.3 uV |
+  | ss_1v62_0C | 53.3 uV | 5.0 uV |
+  | ff_1v62_85C | 58.7 uV | 8.2 uV |
+  | tt_1v62_85C | 60.5 uV | 5.8 uV |
+  | ff_1v80_85C, res and cap low | 58.1 uV | 5.6 uV |
+
+- **Supply ripple carried into every OTA by the reference.** The core's current moved 8.6%/V, and VDD reached OUT at -46.1 dB at 20 kHz and -37.4 dB at 400 kHz at tt, against -71.5 and -55.9 dB with ideal sinks (design review, T4). The core got an NMOS cascode, and the sinks the replica and its gate filter. The cascode was first drawn 8 by 10 um. Its drain is PG, which follows VDD, and the channel charge of that large gate coupled PG into N2 and NC in step with frequency. The reference alone still put VDD on OUT at -57.0 dB at 20 kHz at ff_1v62_85C and -65.7 dB at both slow corners. The cascode is now 4 by 2 um, and the reference alone gives -68.5 dB at ff_1v62_85C and -74.5 to -79.9 dB at the other corners. These shares come from the psrr deck with the reference, the OTAs, the bank and each trim group on a supply of its own (schematic). The psrr bench gives the rejection below (schematic).
+
+  | Corner | 20 kHz | 400 kHz |
+  |---|---|---|
+  | tt_1v80_27C | 49.3 dB | 55.2 dB |
+  | ss_1v62_85C | 56.0 dB | 54.4 dB |
+  | ff_1v98_0C | 44.8 dB | 57.4 dB |
+  | ss_1v62_0C | 52.8 dB | 51.6 dB |
+  | ff_1v62_85C | 44.7 dB | 55.6 dB |
+
+  The 60 dB row at 20 kHz is still missed at every corner, and the reference no longer sets it. The trim pins give -48.5 to -64.6 dB for TA and -48.9 to -70.3 dB for TB, and the bank's own VDD pin gives -58.6 to -59.6 dB. At 400 kHz the OTAs' supply path leads with -46.6 to -50.1 dB.
+- **Power over 60 uW fast and hot at high supply.** ff_1v98_85C with res and cap low drew 65.3 uW, with the reference at 0.70 uA instead of 0.50 uA (design review, T6). The power bench still reads 65.2 uW at ff_1v62_85C with VDD at 1.98 V (schematic), because the core's current follows T/R and the sinks copy it. Every locked corner holds, with 53.2 uW at ff_1v98_0C the highest.
 
 ## OTA (tobiq_ota)
 
 - **GBW of 1.6 MHz with 1 pF of Cc.** The undegenerated mirror pole near 0.7 MHz halves the first stage's transconductance near crossover. Cc was sized against gm1/2 (0.34 pF).
 - **Phase margin of 36 to 53 degrees with the nulling resistor near 1/gm5.** A small Cc against about 2.5 pF on OUT needs Rz of about (1 + CL/Cc)/gm5, so Rz is about 80 kOhm.
-- **Input noise of 71.8 nV/sqrt(Hz).** The kit's nfet_01v8 channel noise is 1.6 to 2.6 times the shot noise of its current, and the plain mirror alone gave 63 nV/sqrt(Hz) whatever its W/L. About 0.3 V of res_high_po degeneration under the mirror brings the OTA to 38 nV/sqrt(Hz) at tt and 43.5 at ss_1v62_85C.
+- **Input noise of 71.8 nV/sqrt(Hz).** The kit's nfet_01v8 channel noise is 1.67 to 1.82 times the shot noise of its current (mirror_noise deck at 1 MHz, one 20/5 unit of XM3 at its operating current, tt 27 C, ss 85 C, ff 0 C and ss 0 C, schematic), and the plain mirror alone gave 63 nV/sqrt(Hz) whatever its W/L. About 0.3 V of res_high_po degeneration under the mirror brings the OTA to 38 nV/sqrt(Hz) at tt and 43.5 at ss_1v62_85C.
 - **Systematic offset of -2 to -3 mV after degeneration.** The pair's drains sit about 0.4 V apart and the lvt pair has a low output resistance. The degeneration resistor on the output side is 4% shorter.
 - **A near 0 dB plateau above 10 MHz with Rz of 91 kOhm.** Unloaded, ss_1v62_0C crossed unity again at 14.9 MHz. Rz was cut to about 80 kOhm and Cc retuned. Note that every OTA needs 1 to 2 pF on OUT, which the bank plate, C3 and the post-filter give in the filter.
 - **Input pair out of saturation at ff_1v62_85C.** The headroom bench at ff_1v62_85C (schematic) read -45.1 mV of vds - vdsat on XM1A to XM1D in all three OTAs, and the loop bench there gave A3 a least loop gain of 7.87. Fast and hot at 1.62 V the lvt pair's |Vgs| falls to 0.25 V, so TAIL sits at 1.06 V, while the bias current lifts the drop across XR3 to 0.36 V and the 10/20 mirror in moderate inversion needs 0.66 V on top, which puts MIRROR at 1.02 V. The mirror is now four 20/5 units a side (W/L 16 with the same 400 um^2 of gate) in weak inversion, which brings MIRROR down to 0.87 V there. The same benches now read a least margin of 109 mV at ff_1v62_85C and 186 mV at ss_1v62_0C, and a least loop gain of 45.5 for A3. XR4 was retuned to 2.8% short of XR3 for zero offset at tt. The faster mirror costs A2 about 5 degrees of phase margin (64.8 degrees at ff_1v98_0C, 58.9 at ff_1v62_85C).
