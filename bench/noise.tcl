@@ -34,11 +34,12 @@ proc noise_group {device} {
     set result [::tobiq::trim]
     set n [dict get $result n]
 
-    # A spare bank at A1's code, driven across FB and VG, gives the integrating capacitance.
+    # A spare bank at A1's code, driven across FB and VG, gives the integrating
+    # capacitance. Its IB on VDD leaves its well bias off.
     set bits [lrange [::tobiq::code_nodes $n] 0 3]
     set log [::tobiq::run_deck noise "Tobiq output noise at trim step $n" \
         [join [list [::tobiq::fixture $n dc "VSIG sig vref DC 0 AC 1"] \
-            "VCFB cfb vref DC 0 AC 1" "VCVG cvg vref DC 0" "XCAP cfb cvg $bits vdd 0 tobiq_capbank"] \n] \
+            "VCFB cfb vref DC 0 AC 1" "VCVG cvg vref DC 0" "XCAP cfb cvg vref $bits vdd vdd 0 tobiq_capbank"] \n] \
         [list "ac lin 1 20k 20k" "let c_int = mag(i(vcvg)) / (2 * pi * 20e3)" "print c_int" \
             "noise v(out) vsig dec 50 100 250k 1" "setplot noise1" "write noise.raw all"] noise.raw]
 
