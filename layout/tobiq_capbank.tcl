@@ -266,18 +266,32 @@ via1 -35.0 34.875
 
 puts "tobiq_capbank: placing the hold resistor"
 
-# hold resistor, two segments in series from HOLD to VMID
+# hold resistor, two segments in series from HOLD to VMID, between two dummies
+place tobiq_capbank_resistor -72.0 60.0
+place tobiq_capbank_resistor -69.0 60.0
 place tobiq_capbank_resistor -66.0 60.0
 place tobiq_capbank_resistor -63.0 60.0
-rect m1 -66.295 114.3 -62.705 114.8
-via1 -66.0 5.9
-rect m2 -66.16 5.74 -54.84 6.06
-rect m2 -55.16 5.74 -54.84 52.44
+rect m1 -69.295 114.3 -65.705 114.8
+
+# HOLD under the dummy's strap on metal2
+via1 -69.0 5.9
+rect m2 -69.16 2.34 -68.84 6.06
+rect m2 -69.16 2.34 -54.84 2.66
+rect m2 -55.16 2.34 -54.84 52.44
+
+# short both dummies to VSS on metal2
+foreach x {-72.0 -63.0} {
+    via1 $x 5.9
+    via1 $x 114.1
+    rect m2 [expr {$x - 0.16}] 5.74 [expr {$x + 0.16}] 114.26
+}
+rect m2 -72.16 113.94 -62.84 114.26
+rect m1 -63.295 6.0 -53.1 6.5
 
 # ports
 label_port VG m4 -4.8 100.0 -3.2 101.0
 label_port FB m5 176.0 72.7 177.0 74.3
-label_port VMID m1 -63.295 4.875 -62.705 5.5
+label_port VMID m1 -66.295 4.875 -65.705 5.5
 label_port IB m1 -40.0 10.455 -39.0 10.685
 label_port VDD m1 -44.0 13.7 -42.0 14.0
 label_port VSS m1 -45.0 6.0 -43.0 6.5
