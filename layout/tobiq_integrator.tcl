@@ -1,0 +1,144 @@
+# Tobiq integrator layout
+
+set folder build/layout
+file delete -force $folder/tobiq_integrator.mag
+addpath $folder
+snap internal
+
+# Paint one rectangle, in um. Internal units are 5 nm.
+proc rect {layer x1 y1 x2 y2} {
+    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 200)}}]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Wires 0.4 um wide between two points, horizontal or vertical
+proc wire {layer x1 y1 x2 y2} {
+    rect $layer [expr {min($x1, $x2) - 0.2}] [expr {min($y1, $y2) - 0.2}] \
+        [expr {max($x1, $x2) + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
+# Join metal1 up to metal3, or metal3 to metal4, at x y.
+proc via12 {x y} {
+    square m1 $x $y 0.32
+    square m2 $x $y 0.4
+    square via1 $x $y 0.26
+}
+
+proc via23 {x y} {
+    square m2 $x $y 0.5
+    square m3 $x $y 0.4
+    square via2 $x $y 0.32
+}
+
+proc via34 {x y} {
+    square m3 $x $y 0.4
+    square m4 $x $y 0.4
+    square via3 $x $y 0.32
+}
+
+proc place {name x y} {
+    box values [expr {round($x * 200)}] [expr {round($y * 200)}] [expr {round($x * 200)}] [expr {round($y * 200)}]
+    getcell $name child 0 0
+}
+
+proc label_port {name layer x1 y1 x2 y2} {
+    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 200)}}]
+    label $name FreeSans 0.4 0 0 0 c $layer
+    port make
+}
+
+load tobiq_integrator -silent
+
+# Place the OTA under the bank's left edge, its INN trunk under the bank's VG bus.
+set otaX -57.5
+set otaY -92.0
+set top [expr {$otaY + 78.0}]
+puts "tobiq_integrator: placing tobiq_capbank and tobiq_ota"
+place tobiq_capbank 0 0
+place tobiq_ota $otaX $otaY
+
+# OTA ports at its top edge, in its own x
+proc ota {net} {
+    global otaX
+    expr {$otaX + [dict get {VDD 1.15 OUT 8.7 IB 15.15 INN 53.5 INP 57.8 VSS 2.15} $net]}
+}
+
+# VG: up on metal4 into the bank's VG bus
+set x [ota INN]
+wire m3 $x $top $x [expr {$top + 1.5}]
+via34 $x [expr {$top + 1.5}]
+rect m4 [expr {$x - 0.8}] [expr {$top + 1.3}] [expr {$x + 0.8}] 36.5
+
+# VMID: left on metal2 and up on metal1 into the hold resistor's end
+set x [ota INP]
+wire m3 $x $top $x -5.0
+via23 $x -5.0
+wire m2 $x -5.0 -66.0 -5.0
+via12 -66.0 -5.0
+rect m1 -66.295 -5.2 -65.705 5.0
+
+# VDD: to the well bias's source line
+set x [ota VDD]
+wire m3 $x $top $x -11.0
+wire m3 $x -11.0 -45.0 -11.0
+wire m3 -45.0 -11.0 -45.0 13.85
+via23 -45.0 13.85
+via12 -45.0 13.85
+
+# IB: to the well bias mirror's gate line
+set x [ota IB]
+wire m3 $x $top $x -9.0
+wire m3 $x -9.0 -36.0 -9.0
+wire m3 -36.0 -9.0 -36.0 10.57
+via23 -36.0 10.57
+via12 -36.0 10.57
+
+# VSS: from the bank's source strap round the OTA's left side to its bottom port
+via12 -50.0 6.25
+via23 -50.0 6.25
+wire m3 -50.0 6.25 -50.0 -7.0
+via34 -50.0 -7.0
+wire m4 -50.0 -7.0 -61.0 -7.0
+via34 -61.0 -7.0
+wire m3 -61.0 -7.0 -61.0 [expr {$otaY - 1.5}]
+wire m3 -61.0 [expr {$otaY - 1.5}] [ota VSS] [expr {$otaY - 1.5}]
+wire m3 [ota VSS] [expr {$otaY - 1.5}] [ota VSS] [expr {$otaY + 0.4}]
+
+# OUT: a stub on the OTA's output trunk
+set x [ota OUT]
+wire m3 $x $top $x [expr {$top + 2.0}]
+
+# ports
+label_port VG m4 -4.8 30.0 -3.2 31.0
+label_port OUT m3 [expr {[ota OUT] - 0.2}] [expr {$top + 1.6}] [expr {[ota OUT] + 0.2}] [expr {$top + 2.0}]
+label_port FB m5 176.0 72.7 177.0 74.3
+label_port VMID m2 -40.0 -5.2 -39.0 -4.8
+label_port IB m3 -36.2 -5.0 -35.8 -4.0
+label_port VDD m3 -45.2 -5.0 -44.8 -4.0
+label_port VSS m3 -61.2 -40.0 -60.8 -39.0
+foreach bit {0 1 2 3} y {40.66 44.66 48.66 52.66} {
+    label_port T$bit m1 -60.0 $y -59.6 [expr {$y + 0.275}]
+}
+
+save $folder/tobiq_integrator
+puts "tobiq_integrator: wrote $folder/tobiq_integrator.mag"
+
+# check
+select top cell
+puts "tobiq_integrator: bounding box [lmap value [box values] {format %.3f [expr {$value / 200.0}]}] um"
+drc check
+drc catchup
+set count [drc listall count total]
+puts "tobiq_integrator: DRC count $count"
+foreach {why boxes} [drc listall why] {
+    puts "  $why: [llength $boxes]"
+    foreach area [lrange $boxes 0 5] {
+        puts "    at [lmap value $area {format %.3f [expr {$value / 200.0}]}] um"
+    }
+}
+quit -noprompt
