@@ -34,8 +34,8 @@ XM4C STAGE1 MIRROR SINK4 VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=4
 XM4D STAGE1 MIRROR SINK4 VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * mirror degeneration
-* The kit's nfet_01v8 makes 1.6 to 2 times the shot noise of its current, so an undegenerated mirror gave
-* 63 nV/rtHz at the input. About 0.3 V across each resistor brings the mirror's share to about 20 nV/rtHz.
+* The kit's nfet_01v8 makes 1.67 to 1.82 times the shot noise of its current (mirror_noise deck, one XM3
+* unit), so an undegenerated mirror gave 63 nV/rtHz at the input. About 0.3 V across each resistor brings the mirror's share to about 20 nV/rtHz.
 * XR4 is shorter than XR3 to balance the pair, whose drains sit 0.25 V apart.
 XR3 SINK3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=634.2 $ about 300k, a width the generator draws
 XR4 SINK4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=616.5 $ 2.8% short of XR3, zero systematic offset at tt

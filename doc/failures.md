@@ -53,7 +53,7 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 
 ## Filter (tobiq)
 
-- **Q of 2.15 and +0.34 dB at tt with Rq = 2R and R1 = 0.96 Rq.** The post-filter's tilt and the OTAs' finite bandwidth raise Q by about 7%. Rq is 0.945 of 2R and R1 equals 3000 um of the unit, which gives Q of 2.00 and 0.00 dB at tt after trim.
+- **Q of 2.15 and +0.34 dB at tt with Rq = 2R and R1 = 0.96 Rq.** The post-filter's tilt and the OTAs' finite bandwidth raise Q by about 7%. Rq is 0.945 of 2R (XRQ, 2103.3 um of the 0.69 um strip) and R1 is 0.983 of Rq (XR1, 2068.8 um), which gave Q of 2.00 and 0.00 dB at tt_1v80_27C after trim before the off bank plates were held (ac bench, schematic).
 
 ## Testbenches
 
