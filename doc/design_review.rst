@@ -129,7 +129,105 @@ Second review
      - No run measures f0 with A1 extracted, so the binding f0 row would be
        reported met without the drawn bank's strays.
      - serious
-     - Not built yet. A configuration must put the extracted
-       tobiq_integrator into tobiq as A1 and run the trim and the ac bench
-       at every corner.
-     - Listed in signoff/pending under ``a1_layout``.
+     - tobiq_integrator (OTA and bank) is drawn, and ``signoff/tobiq.toml``
+       gives tobiq_ota, tobiq_capbank and tobiq_integrator their layout
+       keys, so every bench of the filter runs A1 and A2 as the extracted
+       integrator and A3 with the extracted OTA, the trim search included.
+       ``signoff/tobiq_a1.toml`` runs DRC, LVS and extraction on the three
+       drawn cells and holds A1's loop alone.
+     - Rows ``f0``, ``q`` and ``gain_f0`` (bench ``ac``) in
+       ``signoff/tobiq.toml`` at every corner, extracted; row
+       ``pm_a1_drawn`` (bench ``a1``) in ``signoff/tobiq_a1.toml``.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit on schematic transistors was run at the crossings
+of the specification's ranges and at limits and mode changes. The failing
+cases are those of the Tobiq design review, "Review of the first whole
+circuit", on the schematic. Rows named here are rows of
+``signoff/tobiq.toml`` unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ff_1v62_85C with res and cap low the pair device on the mirror
+       side sat at -45 mV of vds - vdsat in all three OTAs, and A3's least
+       loop gain fell to 7.9.
+     - serious
+     - The first-stage mirror runs in weak inversion (four 20/5 units a
+       side), which lowers MIRROR, and ff_1v62_85C is the fifth locked
+       corner.
+     - Rows ``headroom`` and ``loop_gain_a1`` to ``loop_gain_a3`` at every
+       corner; row ``headroom_mismatch`` (10 samples at ff_1v62_85C and
+       ss_1v62_0C); ``make crossings``.
+   * - T2
+     - Output noise climbed with temperature through the reference, to
+       78.0 uV at tt_1v62_85C with 45.9 uV from the bias.
+     - serious
+     - The OTA sinks copy a degenerated replica through an RC gate filter,
+       so the reference's noise reaches the tails only below about 15 kHz.
+     - Rows ``noise`` and ``noise_corners``; the noise bench prints the
+       bias share (``noise_bias_uvrms``); ``make crossings``.
+   * - T3
+     - ss_1v62_0C with res and cap low left one trim step (n = 29).
+     - minor
+     - None on the circuit. The drawn bank's strays lower the step.
+     - Row ``trim_code`` (1 to 29) at every corner; ``make crossings``.
+   * - T4
+     - VDD reached OUT at -46.1 dB at 20 kHz and -37.4 dB at 400 kHz, set
+       by the reference, and the trim pins added a second path.
+     - serious
+     - The reference's core is cascoded and its sinks filtered. The trim
+       pins and the bank's well bias still couple VDD into the virtual
+       grounds.
+     - Rows ``psrr_20k`` and ``psrr_400k`` (bench ``psrr``, trim pins on
+       the same VDD) at every corner. ``psrr_20k`` is unmet and listed in
+       signoff/pending.
+   * - T5
+     - The off bank plates floated, their switch junctions conducted on the
+       negative peaks, and THD drifted for milliseconds.
+     - serious
+     - Each off plate is held at VMID through its own lvt pfet and 100k,
+       and the switches' p-well and deep n-well sit on local levels that
+       clear every terminal. The thd and sampled benches compare two
+       windows and fail where they differ by more than 1 dB.
+     - Rows ``thd``, ``sampled_thd`` and ``overload_swing`` (bench
+       ``overload``, three times full scale) at every corner; row
+       ``thd_mismatch`` (10 samples at ss_1v62_85C).
+   * - T6
+     - Power reached 65.3 uW at ff_1v98_85C with res and cap low.
+     - minor
+     - None yet. The reference's current follows T/R, so it runs near
+       0.68 uA there.
+     - Row ``power_corners`` at every locked corner; ``make crossings``
+       at ff_1v98_85C, where the miss is listed in signoff/pending.
+   * - T7
+     - A trim code changed while running made OUT jump 67 mV.
+     - minor
+     - The held off plates sit where an on plate sits, so a change moves
+       little charge.
+     - Bench ``trimstep`` at every corner, which prints the jump and its
+       settling; no row.
+   * - T8
+     - ``make trim`` hid signoff's errors and exit status, and a mistyped
+       corner emptied earlier results.
+     - serious
+     - The Makefile checks CORNER against the configuration before it runs
+       anything, and passes signoff's output and status through.
+     - Tests in ``tests/make.test``, a nokit corner among them.
+   * - T9
+     - The results table named its run only in a hidden comment and took a
+       failing run's values.
+     - minor
+     - ``make results`` writes the run, commit, view and verdict in
+       visible text and each row's limit, and refuses a run that did not
+       end in SIGNOFF PASS or OPEN.
+     - Tests in ``tests/results.test``.
