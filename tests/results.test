@@ -23,6 +23,16 @@ test results-open-run "an OPEN run gives each row its limit and status" -body {
         [regexp {\| gain \| ≥ 0 \|  \| 1.5 \| -0.25 \| schematic \| missed \|} $text]
 } -result {1 1}
 
+test results-extracted-view "a row whose bench ran a drawn cell names it in the View column" -body {
+    cd $root
+    set readme [scratch_readme]
+    exec tclsh tcl/results.tcl tests/cases/results_extracted tests/cases/config_top.toml $readme
+    set channel [open $readme]
+    set text [read $channel]
+    close $channel
+    regexp {\| gain \| ≥ 0 \|  \| 1.5 \| -0.25 \| extracted tobiq_integrator \| missed \|} $text
+} -result 1
+
 test results-fail-run "a FAIL run is refused and the README is left as it was" -body {
     cd $root
     set readme [scratch_readme]
