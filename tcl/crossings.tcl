@@ -112,6 +112,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh tcl/crossings.tcl CONFIG OUTPUT"
         exit 2
     }
+    # Name the commit before the runs, since they take an hour
+    set commit [exec git rev-parse --short HEAD]
+    if {[exec git status --porcelain] ne {}} {
+        append commit " with uncommitted changes"
+    }
+
     file mkdir build/crossings
     set config build/crossings/tobiq_crossings.toml
     write_config $source $config $crossings
@@ -137,10 +143,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set view "extracted where a cell has its layout key, schematic elsewhere"
     }
     close $channel
-    set commit [exec git rev-parse --short HEAD]
-    if {[exec git status --porcelain] ne {}} {
-        append commit " with uncommitted changes"
-    }
 
     # Write the table
     set lines [list "# Crossings" "" \
