@@ -55,6 +55,13 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 
 - **Q of 2.15 and +0.34 dB at tt with Rq = 2R and R1 = 0.96 Rq.** The post-filter's tilt and the OTAs' finite bandwidth raise Q by about 7%. Rq is 0.945 of 2R (XRQ, 2103.3 um of the 0.69 um strip) and R1 is 0.983 of Rq (XR1, 2068.8 um), which gave Q of 2.00 and 0.00 dB at tt_1v80_27C after trim before the off bank plates were held (ac bench, schematic).
 
+- **A 67 mV jump at OUT when a trim code changed while running.** With floating off plates, TA 7 to 8 at full scale moved OUT by 67 mV (the Tobiq design review, T7). With the off plates held at VMID the trimstep bench reads 26.3 mV and 57.4 us to come within 1% of full scale at tt_1v80_27C, and 31.8 mV and 81.6 us at ss_1v62_85C (schematic, before the integrator was drawn).
+
+## Integrator layout (tobiq_integrator)
+
+- **VMID shorted to VSS.** The first wire to the bank's VMID landed on the end of a hold resistor's dummy, which the bank ties to VSS, and `signoff extract` reported the ports VMID and VSS shorted through the substrate's net. The wire now lands on the hold resistor's own end, beside it.
+- **Trim bits in reverse order.** The integrator's T0 to T3 labels sat on the bank's T3 to T0 lines, so LVS matched the one-unit plate against the eight-unit plate. The labels now follow the bank's rows, T0 lowest.
+
 ## Testbenches
 
 - **Noise shares that did not add up.** ngspice names resistor and diode noise `onoise_r.` and `onoise_d.` but transistor noise `onoise.m.`, so the first noise bench booked no resistor. The bench now fails when the groups do not add up to the total within 2%.
