@@ -60,11 +60,16 @@ proc write_config {source target crossings} {
     close $channel
 }
 
-# Run one bench at one crossing and return its printed figures as a dict.
-proc run_bench {config bench corner} {
-    puts "== $bench at $corner"
+# Start one bench at one crossing, and return its pipe.
+proc start_bench {config bench corner} {
+    open [list | signoff sim $config $bench --corner $corner --samples 0 2>@1] r
+}
+
+# Wait for a started bench and return its printed figures as a dict.
+proc finish_bench {pipe bench corner} {
+    set log [read $pipe]
     set status ok
-    if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 2>@1} log]} {
+    if {[catch {close $pipe}]} {
         set status failed
     }
     set figures [dict create]
@@ -81,6 +86,7 @@ proc run_bench {config bench corner} {
         puts $log
         set status failed
     }
+    puts "== $bench at $corner: $status"
     dict set figures status $status
     return $figures
 }
@@ -123,12 +129,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     write_config $source $config $crossings
     set rows [::config::specs $source]
 
-    # Run every bench at every crossing
+    # Run every bench at every crossing, the benches of one crossing side by
+    # side, since each bench has a run folder of its own
     set results [dict create]
     set failures {}
-    foreach bench [dict keys $benches] {
-        foreach corner [dict keys $crossings] {
-            set figures [run_bench $config $bench $corner]
+    foreach corner [dict keys $crossings] {
+        puts "== crossing $corner"
+        set pipes [dict create]
+        foreach bench [dict keys $benches] {
+            dict set pipes $bench [start_bench $config $bench $corner]
+        }
+        dict for {bench pipe} $pipes {
+            set figures [finish_bench $pipe $bench $corner]
             dict set results $bench $corner $figures
             if {[dict get $figures status] ne "ok"} {
                 lappend failures "$bench at $corner"
