@@ -118,7 +118,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh tcl/crossings.tcl CONFIG OUTPUT"
         exit 2
     }
-    # Name the commit before the runs, since they take an hour
+    # Name the commit before the runs, which take a while
     set commit [exec git rev-parse --short HEAD]
     if {[exec git status --porcelain] ne {}} {
         append commit " with uncommitted changes"
