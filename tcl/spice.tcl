@@ -41,8 +41,10 @@ proc ::spice::run {name text raws} {
     if {$status} {
         error "ngspice failed on $deck (exit [lindex [dict get $options -errorcode] 2]); see $log"
     }
+    # Refuse ngspice's fallback to a transient operating point. It runs for
+    # 10 us only, far short of the filter's settling, so it is no DC solution.
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|unable to open|undefined parameter|could not find a valid modelname} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|unable to open|undefined parameter|could not find a valid modelname|transient op started} $line]} {
             error "ngspice reported '[string trim $line]' on $deck; see $log"
         }
     }

@@ -69,7 +69,9 @@ proc ::tobiq::code_nodes {n} {
 # OUT carries the ADC's 5 pF. VPWR senses the IP's own supply current. The
 # signal is the source text between vref and sig. A sampled load connects the
 # 5 pF through the ADC's transmission gate at 400 kS/s, tracking for the first
-# half of each period and holding the sample for the second half.
+# half of each period and holding the sample for the second half. The
+# integrator outputs start from mid-supply, because at ss, 0 C with res and
+# cap low the operating point is found no other way.
 proc ::tobiq::fixture {n supply signal {load static}} {
     if {$supply eq "ramp"} {
         set lines [list "VSUP vdd 0 PWL(0 0 10u {vdd})" "VREF vref 0 PWL(0 0 10u {vdd/2})"]
@@ -81,7 +83,8 @@ proc ::tobiq::fixture {n supply signal {load static}} {
         "RMID vref vmid 10k" \
         $signal \
         "RSRC sig in 1k" \
-        "XDUT vdd_ip 0 vmid in out [code_nodes $n] tobiq"
+        "XDUT vdd_ip 0 vmid in out [code_nodes $n] tobiq" \
+        ".nodeset v(xdut.bp)={vdd/2} v(xdut.lp)={vdd/2} v(xdut.inv)={vdd/2}"
     if {$load eq "static"} {
         lappend lines "CADC out 0 5p"
     } elseif {$load eq "sampled"} {
