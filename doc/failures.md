@@ -57,7 +57,7 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 
 - **A 67 mV jump at OUT when a trim code changed while running.** With floating off plates, TA 7 to 8 at full scale moved OUT by 67 mV (the Tobiq design review, T7). With the off plates held at VMID the trimstep bench reads 26.3 mV and 57.4 us to come within 1% of full scale at tt_1v80_27C, and 31.8 mV and 81.6 us at ss_1v62_85C (schematic, before the integrator was drawn).
 
-- **Phase margin of 51.4 degrees for A3 at ss, 1.62 V and 0 C with res and cap low.** The loop bench at ss_1v62_0C_rc_low gave pm_a3 of 51.4 degrees at 1.28 MHz, while every other crossing and locked corner gave 68.4 to 73.1 degrees (loop bench, extracted). At this crossing alone ngspice found no operating point by iteration, gmin stepping or source stepping, and fell back to its transient operating point, which stops after 10 us. The filter has not settled by then, so every deck of that run, the trim sweeps included, was linearized with INV at 1.19 V, BP at 0.48 V and LP at 0.34 V against 0.81 V on VMID. A3's XM5 then ran at 1.77 uA and 42.7 uS instead of 5.90 uA and 128 uS. With 1/gm5 tripled, Rz - 1/gm5 shrank and the zero moved up, while the output pole fell with gm5, so A3's phase stayed near -128 degrees from 0.6 MHz to its crossing. The loop bench's own decks rerun with every filter node set to VMID as a nodeset settle at VMID and give pm_a3 of 72.4 degrees at 1.89 MHz, pm_a2 of 62.7 and pm_a1 of 70.3 degrees there (extracted). A transient operating point of 2 ms gives the same. The design is unchanged. The loop and ac benches must start from a settled operating point, for example with the filter's nodes set to VMID, and must fail when ngspice falls back to its transient operating point.
+- **Phase margin of 51.4 degrees for A3 at ss, 1.62 V and 0 C with res and cap low.** The loop bench at ss_1v62_0C_rc_low gave pm_a3 of 51.4 degrees at 1.28 MHz, while every other crossing and locked corner gave 68.4 to 73.1 degrees (loop bench, extracted). At this crossing alone ngspice found no operating point by iteration, gmin stepping or source stepping, and fell back to its transient operating point, which stops after 10 us. The filter has not settled by then, so every deck of that run, the trim sweeps included, was linearized with INV at 1.19 V, BP at 0.48 V and LP at 0.34 V against 0.81 V on VMID. A3's XM5 then ran at 1.77 uA and 42.7 uS instead of 5.90 uA and 128 uS. With 1/gm5 tripled, Rz - 1/gm5 shrank and the zero moved up, while the output pole fell with gm5, so A3's phase stayed near -128 degrees from 0.6 MHz to its crossing. The loop bench's own decks rerun with every filter node set to VMID as a nodeset settle at VMID and give pm_a3 of 72.4 degrees at 1.89 MHz, pm_a2 of 62.7 and pm_a1 of 70.3 degrees there (extracted). A transient operating point of 2 ms gives the same. The design is unchanged. The fixture of every command bench now sets BP, LP and INV to VDD/2 as a nodeset, and a run that falls back to the transient operating point fails. The loop bench at that crossing then reads pm_a3 of 72.36 degrees, and the same unsettled point had also given 33.1 dB of supply rejection at 20 kHz and 28.9 uV of bias noise there, which now read 43.9 dB and 4.35 uV (psrr and noise benches, extracted).
 
 ## Integrator layout (tobiq_integrator)
 
