@@ -2,9 +2,12 @@
 .subckt tobiq_bias VDD VSS IBA IBB IBC
 
 * PMOS mirror
-XMP1 NC PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L for output resistance
-XMP2 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP3 ND PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy into the replica
+* The mirror is lvt to leave the cascode its headroom. The pfet_01v8 mirror needed
+* 1.27 V of Vsg at ss, 0 C and res low, which left XMNC under 0.1 V of vds at 1.62 V,
+* and the operating point then failed to converge.
+XMP1 NC PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L for output resistance
+XMP2 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3 ND PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy into the replica
 
 * NMOS pair
 XMN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, moderate inversion at 0.5 uA
