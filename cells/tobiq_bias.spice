@@ -2,9 +2,9 @@
 .subckt tobiq_bias VDD VSS IBA IBB IBC
 
 * PMOS mirror
-* The mirror is lvt to leave the cascode its headroom. The pfet_01v8 mirror needed
-* 1.27 V of Vsg at ss, 0 C and res low, which left XMNC under 0.1 V of vds at 1.62 V,
-* and the operating point then failed to converge.
+* The mirror is lvt to leave the cascode its headroom. A pfet_01v8 mirror needs 1.27 V
+* of Vsg at ss, 0 C and res low, which leaves XMNC 0.10 V of vds at 1.62 V, and there
+* the DC solution no longer converges.
 XMP1 NC PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L for output resistance
 XMP2 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP3 ND PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy into the replica
@@ -23,7 +23,7 @@ XMN2D N2 NG NS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58
 * Keep XMNC's gate small. Its drain is PG, and a large channel couples VDD
 * into N2 and NC in step with frequency, which the core then copies to the sinks.
 XRC NC NG VSS sky130_fd_pr__res_high_po w=0.69 l=846 $ 400k, 0.2 V at 0.5 uA
-XMNC PG NC N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vds of 0.17 V on XMNC and 0.16 V on XMN2 at ss_1v62_0C (psrr operating point, schematic)
+XMNC PG NC N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vds of 0.54 V on XMNC and 0.18 V on XMN2 at ss_1v62_0C with res low (psrr operating point, schematic)
 
 * Source resistor
 XR1 NS NR1 VSS sky130_fd_pr__res_high_po w=0.69 l=49.5 $ 6 segments, 143 kohm total sets 0.5 uA at tt
