@@ -32,7 +32,7 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 
   The 60 dB row at 20 kHz is still missed at every corner, and the reference no longer sets it. The trim pins give -48.5 to -64.6 dB for TA and -48.9 to -70.3 dB for TB, and the bank's own VDD pin gives -58.6 to -59.6 dB. At 400 kHz the OTAs' supply path leads with -46.6 to -50.1 dB.
 - **Power over 60 uW fast and hot at high supply.** ff_1v98_85C with res and cap low drew 65.3 uW, with the reference at 0.70 uA instead of 0.50 uA (design review, T6). The power bench still reads 65.2 uW at ff_1v62_85C with VDD at 1.98 V (schematic), because the core's current follows T/R and the sinks copy it. Every locked corner holds, with 53.2 uW at ff_1v98_0C the highest.
-- **False operating point at ss, 0 C and res low.** With res and cap low at ss_1v62_0C the psrr bench read 33.1 dB at 20 kHz and 47.1 dB at 400 kHz, and the noise bench booked 28.9 uV of the output noise to the reference, against 5 to 7.5 uV at the other crossings (crossings run, schematic reference, extracted integrator and OTA). The pfet_01v8 mirror needed 1.27 V of Vsg there, so PG sat at 0.35 V and XMNC kept 0.10 V of vds. The DC solution then failed both gmin and source stepping, and the transient fallback stopped before the gate filter had settled. NF stood 86 mV below its settled level, and the sinks ran at 0.44 uA instead of 0.59 uA. Settled by a 400 us transient operating point, the same psrr deck gives 43.9 and 47.8 dB, and with ideal 0.59 uA sinks in place of the reference it gives 44.8 and 48.8 dB. The mirror is now pfet_01v8_lvt at the same size. PG rises to 0.79 V and XMNC keeps 0.54 V of vds at that crossing (psrr operating point), and the DC solution converges without the fallback. The benches give the figures below (schematic reference, extracted integrator and OTA).
+- **False operating point at ss, 0 C and res low.** With res and cap low at ss_1v62_0C the psrr bench read 33.1 dB at 20 kHz and 47.1 dB at 400 kHz, and the noise bench booked 28.9 uV of the output noise to the reference, against 5 to 7.5 uV at the other crossings (crossings run, schematic reference, extracted integrator and OTA). The pfet_01v8 mirror needed 1.27 V of Vsg there, so PG sat at 0.35 V and XMNC kept 0.10 V of vds. The DC solution then failed both gmin and source stepping, and the transient fallback stopped before the gate filter had settled. NF stood 86 mV below its settled level, and the sinks ran at 0.44 uA instead of 0.59 uA. Settled by a 400 us transient operating point, the same psrr deck gives 43.9 and 47.8 dB, and with ideal 0.59 uA sinks in place of the reference it gives 44.8 and 48.8 dB. The mirror is now pfet_01v8_lvt at the same size. PG rises to 0.79 V and XMNC keeps 0.54 V of vds at that crossing (psrr operating point), and the DC solution converges without the fallback. The loop and headroom benches at that crossing moved with the settled point too. The benches give the figures below (schematic reference, extracted integrator and OTA).
 
   | Bench | Corner | pfet_01v8 mirror | lvt mirror |
   |---|---|---|---|
@@ -40,6 +40,9 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
   | psrr, 400 kHz | ss_1v62_0C, res and cap low | 47.1 dB | 47.7 dB |
   | noise, total | ss_1v62_0C, res and cap low | 60.2 uV | 49.1 uV |
   | noise, from the reference | ss_1v62_0C, res and cap low | 28.9 uV | 4.2 uV |
+  | loop, A3 phase margin | ss_1v62_0C, res and cap low | 51.4 degrees | 72.3 degrees |
+  | loop, A3 least loop gain | ss_1v62_0C, res and cap low | 30.4 | 48.6 |
+  | headroom, least margin | ss_1v62_0C, res and cap low | 177.1 mV | 152.0 mV |
   | psrr, 20 kHz | tt_1v80_27C | 49.2 dB | 48.9 dB |
   | psrr, 400 kHz | tt_1v80_27C | 49.2 dB | 49.3 dB |
   | psrr, 20 kHz | ss_1v62_0C | 53.1 dB | 52.8 dB |
