@@ -22,8 +22,16 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 
 - **Virtual grounds at -0.56 V and a dead filter.** The isolated p-well's junction diodes were given their area in um^2, but the kit's diode models take m^2, so a 72 um^2 junction became 72 m^2 and the operating point failed (the first whole-filter AC run read Q = 0.36 and -19.8 dB). The areas and perimeters are now in m^2 and m.
 
-- **Off plates that floated and drifted.** An off plate was held only by its switch's leakage. It followed FB, its drain junction to the p-well on VG conducted on the negative peaks, and its mean level crept up for milliseconds. THD at ss_1v62_85C read -63.1 dB from 1.0 ms and -74.3 dB from 8 ms (thd bench, schematic, step 3). At three times full scale an off plate swung from 0.38 to 2.21 V at tt_1v80_27C, which forward-biased a junction by 516 mV and put 2.2 V across a switch (overload bench, schematic, step 13). Each off plate is now held at VMID, where an on plate sits, by an lvt pfet on its code bit. The switches' p-well (WELL) and deep n-well (NW) sit on two local levels, about 0.45 V above VSS and 0.4 V below VDD, that clear every switch terminal and stay within 1.8 V of both code levels at a 1.98 V supply. THD at ss_1v62_85C is now -77.6 dB from both 1.0 and 1.6 ms, and the least margin at three times full scale is 342 mV at tt_1v80_27C and 122 mV at ss_1v62_0C (schematic).
+- **Off plates that floated and drifted.** An off plate was held only by its switch's leakage. It followed FB, its drain junction to the p-well on VG conducted on the negative peaks, and its mean level crept up for milliseconds. THD at ss_1v62_85C read -63.1 dB from 1.0 ms and -74.3 dB from 8 ms (thd bench, schematic, step 3). At three times full scale an off plate swung from 0.38 to 2.21 V at tt_1v80_27C, which forward-biased a junction by 516 mV and put 2.2 V across a switch (overload bench, schematic, step 13). Each off plate is now held at VMID, where an on plate sits, by an lvt pfet on its code bit. The switches' p-well (WELL) and deep n-well (NW) sit on two local levels, about 0.45 V above VSS and 0.4 V below VDD, that clear every switch terminal and stay within 1.8 V of both code levels at a 1.98 V supply. THD at ss_1v62_85C was then -77.6 dB from both 1.0 and 1.6 ms, and the least margin at three times full scale was 342 mV at tt_1v80_27C and 122 mV at ss_1v62_0C (schematic). With the OTA's first-stage mirror in weak inversion the same runs read -80.8 dB, 350.6 mV and 122.6 mV.
 - **Phase margin of 51.5 degrees with the off plates held hard.** With the hold pfets straight on VMID, every off unit loaded the OTA output near its unity-gain frequency, and pm_a2 fell to 51.5 degrees (loop bench, tt_1v80_27C, schematic). The off plates now return to VMID through 100 kOhm, which looks resistive there. pm_a2 is 76.4 degrees at tt_1v80_27C and 75.4 degrees at ss_1v62_85C. Note that the off plates' current at 20 kHz still flows in VMID's source, so peak gain at ss_1v62_85C is -0.33 dB against -0.11 dB with floating plates (ac bench, schematic, VMID through 10 kOhm).
+
+- **Trim pins that carry supply ripple into the virtual grounds.** With the trim pins tied high on VDD, psrr_20k read 49.2 dB at tt_1v80_27C and 54.3 dB at ss_1v62_85C, against the specification's 60 dB (psrr bench, schematic). Scratch copies of the bench's deck split the path. With the trim pins on a quiet supply the same runs read 62.0 dB at tt_1v80_27C and 57.9 dB at ss_1v62_85C, and the trim pins rippled alone give 51.4 and 63.6 dB. All of it comes through the gates of the on switches, whose channels sit on VG. An ideal filter on the switch gates takes the trim pins' share down to 101 dB at tt_1v80_27C, while one on the hold gates changes nothing. The well bias adds little. Removing the ripple of NW from the hold bodies moves 62.0 to 64.5 dB at tt_1v80_27C and 57.9 to 58.5 dB at ss_1v62_85C, and removing that of WELL from the switch bodies moves either under 0.1 dB. The paths add in phase, so the trim pins limit psrr_20k at tt_1v80_27C, while at ss_1v62_85C the IP outside the bank misses 60 dB on its own. psrr_400k holds at both corners (55.3 and 54.8 dB) and the trim pins move it under 0.1 dB. This failure is still open.
+
+- **Inverted code on pfet switches, and smaller switches.** Driving lvt pfet switches from an inverter on each code bit puts an on switch's gate on VSS, but an off switch then carries VDD on its gate and couples it through its overlap capacitance. psrr_20k read 50.5 dB at tt_1v80_27C and 50.3 dB at ss_1v62_85C (psrr bench, schematic), so the change was dropped. Smaller lvt nfet switches (0.42/0.15) cut the trim pins' share only to 64.6 dB at tt_1v80_27C, which leaves 57.3 dB in all (scratch copy of the psrr deck, schematic).
+
+- **A replica gate level that leaves no junction margin.** A scratch copy of the bank drove lvt nfet switches from two inverters on each code bit, the second one between WELL and GN. GN sits one diode of a replica lvt nfet above VMID, fed with 50 nA from the OTA bias line, so the on gates are quiet and track the switches' threshold. psrr_20k rose to 62.9 dB at tt_1v80_27C and 59.2 dB at ss_1v62_85C, and THD at ss_1v62_85C read -81.6 dB (psrr and thd benches, schematic). But every driver output rests on the well of its own device, and the off gate lines dip below WELL when VG swings. The overload bench read -19.2 mV at ss_1v62_0C (drain junction of the last stage's nfet, bit 3) and -0.02 mV at tt_1v80_27C, so the copy was not taken into the bank. A driver that passes must keep each output strictly inside its devices' wells, and must keep every device within 1.8 V at a 1.98 V supply. For example, its second stage's nfets can sit on the substrate, but a first stage gated by the trim pins then needs levels above WELL and below NW for its sources.
+
+- **A hold resistor without dummies.** The first drawn bank placed the two segments of the 100 kOhm hold resistor with nothing beside them, so the two segments did not see the same surroundings. A dummy segment of the same size now sits on each side, with both ends on VSS.
 
 ## Filter (tobiq)
 
