@@ -29,7 +29,7 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 
 - **Inverted code on pfet switches, and smaller switches.** Driving lvt pfet switches from an inverter on each code bit puts an on switch's gate on VSS, but an off switch then carries VDD on its gate and couples it through its overlap capacitance. psrr_20k read 50.5 dB at tt_1v80_27C and 50.3 dB at ss_1v62_85C (psrr bench, schematic), so the change was dropped. Smaller lvt nfet switches (0.42/0.15) cut the trim pins' share only to 64.6 dB at tt_1v80_27C, which leaves 57.3 dB in all (scratch copy of the psrr deck, schematic).
 
-- **A replica gate level that leaves no junction margin.** A scratch copy of the bank drove lvt nfet switches from two inverters on each code bit, the second one between WELL and GN. GN sits one diode of a replica lvt nfet above VMID, fed with 50 nA from the OTA bias line, so the on gates are quiet and track the switches' threshold. psrr_20k rose to 62.9 dB at tt_1v80_27C and 59.2 dB at ss_1v62_85C, and THD at ss_1v62_85C read -81.6 dB (psrr and thd benches, schematic). But every driver output rests on the well of its own device, and the off gate lines dip below WELL when VG swings. The overload bench read -19.2 mV at ss_1v62_0C (drain junction of the last stage's nfet, bit 3) and -0.02 mV at tt_1v80_27C, so the copy was not taken into the bank. A driver that passes must keep each output strictly inside its devices' wells, and must keep every device within 1.8 V at a 1.98 V supply. For example, its second stage's nfets can sit on the substrate, but a first stage gated by the trim pins then needs levels above WELL and below NW for its sources.
+- **A replica gate level, quiet but too low when fast and hot.** A scratch copy of the bank drove lvt nfet switches from a level GN, one diode of a replica lvt nfet above VMID, fed with 50 nA from the OTA bias line. With two inverters on each code bit, whose outputs rest on the wells of their own devices, psrr_20k rose to 62.9 dB at tt_1v80_27C and 59.2 dB at ss_1v62_85C, but the overload bench read -19.2 mV at ss_1v62_0C, where the off gate lines dip below WELL as VG swings (psrr and overload benches, schematic). A second copy drives each gate from GN and WELL through a pfet on VDD's well and an nfet on the substrate, and pulls the driver's input to VMID by an nfet on the code bit against a weak lvt pfet from GN, so every junction stays reverse-biased. It reads psrr_20k of 62.7 dB at tt_1v80_27C and 60.1 dB at ss_1v62_85C, and overload margins of 323.4 mV at tt_1v80_27C, 121.5 mV at ss_1v62_0C, 213.8 mV at ff_1v98_0C and 231.4 mV at ss_1v62_85C. At ff_1v62_85C, however, GN sits only 0.31 V above VMID, the on switches barely conduct, an on plate follows FB up to 1.65 V, and the margin is -314.6 mV (same benches, schematic). Four replica devices in series leave GN where it was. The trim pins, at VDD, sit 0.81 V above VMID there and leave 221.7 mV (overload bench, ff_1v62_85C, schematic). A quiet level must come close to that when fast and hot and still stay under VDD less its source's headroom when slow and cold, which a replica alone does not give. Neither copy was taken into the bank.
 
 - **A hold resistor without dummies.** The first drawn bank placed the two segments of the 100 kOhm hold resistor with nothing beside them, so the two segments did not see the same surroundings. A dummy segment of the same size now sits on each side, with both ends on VSS.
 
