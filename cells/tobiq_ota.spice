@@ -34,8 +34,8 @@ XM4C STAGE1 MIRROR SINK4 VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=4
 XM4D STAGE1 MIRROR SINK4 VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * mirror degeneration
-* The kit's nfet_01v8 makes 1.6 to 2 times the shot noise of its current, so an undegenerated mirror gave
-* 63 nV/rtHz at the input. About 0.3 V across each resistor brings the mirror's share to about 20 nV/rtHz.
+* The kit's nfet_01v8 makes 1.67 to 1.82 times the shot noise of its current (mirror_noise deck, one XM3
+* unit), so an undegenerated mirror gave 63 nV/rtHz at the input. About 0.3 V across each resistor brings the mirror's share to about 20 nV/rtHz.
 * XR4 is shorter than XR3 to balance the pair, whose drains sit 0.25 V apart.
 XR3 SINK3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=634.2 $ about 300k, a width the generator draws
 XR4 SINK4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=616.5 $ 2.8% short of XR3, zero systematic offset at tt
@@ -58,14 +58,7 @@ XM29 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=
 * That puts the zero near the output pole. Keep the capacitance on OUT near 2 pF, because 20 pF
 * directly on OUT leaves under 25 degrees of margin.
 XR1 STAGE1 COMP VSS sky130_fd_pr__res_high_po w=0.69 l=172.1 $ about 80k
-XC1 COMP OUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF: GBW 2.3 to 3.5 MHz
+XC1 COMP OUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF: A2's loop crosses unity at 1.98 MHz at ss_1v62_0C and 3.34 MHz at ff_1v98_0C (loop bench, schematic)
 * The mirror pole sits near 300 kHz, so GBW is set by gm1/2 and the loop gain at 20 kHz by the full gm1.
-
-* estimated wire loads
-CW1 TAIL VSS 10f $ estimated wire load
-CW2 MIRROR VSS 10f $ estimated wire load
-CW3 STAGE1 VSS 10f $ estimated wire load
-CW4 COMP VSS 5f $ estimated wire load
-CW5 IB VSS 10f $ estimated wire load
 
 .ends tobiq_ota
