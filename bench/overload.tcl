@@ -74,21 +74,34 @@ proc resolve {net levels} {
     puts "overload: [format %.3f $amplitude] V peak at IN, three times full scale"
 
     # read the hierarchy down to the bank
-    lassign [subckt [read_text [::spice::env NETLIST]] tobiq_capbank] bankPorts bankLines
-    lassign [subckt [read_text [file join $::tobiq::root cells tobiq_integrator.spice]] tobiq_integrator] integratorPorts integratorLines
+    # A drawn integrator is extracted flat, so its bank devices are the ones
+    # on a net of the bank (xbank_*), one level below the integrator.
+    set netlist [read_text [::spice::env NETLIST]]
     lassign [subckt [::tobiq::top_text] tobiq] topPorts topLines
     set fixture [::tobiq::fixture $n ramp "VSIG sig vref SIN(0 $amplitude 20k)"]
     set dutNodes [instance_nodes [split $fixture \n] XDUT]
-    set bankNodes [instance_nodes $integratorLines XBANK]
+    if {[::tobiq::netlist_has tobiq_integrator]} {
+        lassign [subckt $netlist tobiq_integrator] integratorPorts integratorLines
+        set bankLines [lmap line $integratorLines {
+            if {![regexp -nocase {^\S+(\s+\S+){0,3}\s+xbank_} $line]} continue
+            set line
+        }]
+        set bankLevels {}
+    } else {
+        lassign [subckt $netlist tobiq_capbank] bankPorts bankLines
+        lassign [subckt [read_text [file join $::tobiq::root cells tobiq_integrator.spice]] tobiq_integrator] integratorPorts integratorLines
+        set bankLevels [list [list xbank $bankPorts [instance_nodes $integratorLines XBANK]]]
+    }
+    puts "overload: [llength $bankLines] lines of the bank"
 
     # list every junction and terminal pair
     set checks {}
     set nets {}
     foreach instance {xa1 xa2} {
-        set levels [list \
-            [list xdut.$instance.xbank $bankPorts $bankNodes] \
+        set levels [lmap level $bankLevels {lset level 0 xdut.$instance.[lindex $level 0]}]
+        lappend levels \
             [list xdut.$instance $integratorPorts [instance_nodes $topLines $instance]] \
-            [list xdut $topPorts $dutNodes]]
+            [list xdut $topPorts $dutNodes]
         foreach line $bankLines {
             set name [string tolower [lindex $line 0]]
             set model [string tolower [lsearch -inline -glob [string tolower $line] sky130_fd_pr__*]]
