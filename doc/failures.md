@@ -48,14 +48,24 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 
 - **Virtual grounds at -0.56 V and a dead filter.** The isolated p-well's junction diodes were given their area in um^2, but the kit's diode models take m^2, so a 72 um^2 junction became 72 m^2 and the operating point failed (the first whole-filter AC run read Q = 0.36 and -19.8 dB). The areas and perimeters are now in m^2 and m.
 
-- **Off plates that floated and drifted.** An off plate was held only by its switch's leakage. It followed FB, its drain junction to the p-well on VG conducted on the negative peaks, and its mean level crept up for milliseconds. THD at ss_1v62_85C read -63.1 dB from 1.0 ms and -74.3 dB from 8 ms (thd bench, schematic, step 3). At three times full scale an off plate swung from 0.38 to 2.21 V at tt_1v80_27C, which forward-biased a junction by 516 mV and put 2.2 V across a switch (overload bench, schematic, step 13). Each off plate is now held at VMID, where an on plate sits, by an lvt pfet on its code bit. The switches' p-well (WELL) and deep n-well (NW) sit on two local levels, about 0.45 V above VSS and 0.4 V below VDD, that clear every switch terminal and stay within 1.8 V of both code levels at a 1.98 V supply. THD at ss_1v62_85C was then -77.6 dB from both 1.0 and 1.6 ms, and the least margin at three times full scale was 342 mV at tt_1v80_27C and 122 mV at ss_1v62_0C (schematic). With the OTA's first-stage mirror in weak inversion the same runs read -80.8 dB, 350.6 mV and 122.6 mV.
+- **Off plates that floated and drifted.** An off plate was held only by its switch's leakage. It followed FB, its drain junction to the p-well on VG conducted on the negative peaks, and its mean level crept up for milliseconds. THD at ss_1v62_85C read -63.1 dB from 1.0 ms and -74.3 dB from 8 ms (thd bench, schematic, step 3). At three times full scale an off plate swung from 0.38 to 2.21 V at tt_1v80_27C, which forward-biased a junction by 516 mV and put 2.2 V across a switch (overload bench, schematic, step 13). Each off plate is now held at VMID, where an on plate sits, by an lvt pfet on its code bit. The switches' p-well (WELL) and deep n-well (NW) sit on two local levels, about 0.45 V above VSS and 0.4 V below VDD, that clear every switch terminal and stay within 1.8 V of both code levels at a 1.98 V supply. THD at ss_1v62_85C was then -77.6 dB from both 1.0 and 1.6 ms, and the least margin at three times full scale was 342 mV at tt_1v80_27C and 122 mV at ss_1v62_0C (schematic). With A1 and A2 drawn and extracted the same runs read -80.7 dB, 336.8 mV and 107.9 mV, the last at a bit-3 switch's junction to WELL.
 - **Phase margin of 51.5 degrees with the off plates held hard.** With the hold pfets straight on VMID, every off unit loaded the OTA output near its unity-gain frequency, and pm_a2 fell to 51.5 degrees (loop bench, tt_1v80_27C, schematic). The off plates now return to VMID through 100 kOhm, which looks resistive there. pm_a2 is 76.4 degrees at tt_1v80_27C and 75.4 degrees at ss_1v62_85C. Note that the off plates' current at 20 kHz still flows in VMID's source, so peak gain at ss_1v62_85C is -0.33 dB against -0.11 dB with floating plates (ac bench, schematic, VMID through 10 kOhm).
 
-- **Trim pins that carry supply ripple into the virtual grounds.** With the trim pins tied high on VDD, psrr_20k read 49.2 dB at tt_1v80_27C and 54.3 dB at ss_1v62_85C, against the specification's 60 dB (psrr bench, schematic). Scratch copies of the bench's deck split the path. With the trim pins on a quiet supply the same runs read 62.0 dB at tt_1v80_27C and 57.9 dB at ss_1v62_85C, and the trim pins rippled alone give 51.4 and 63.6 dB. All of it comes through the gates of the on switches, whose channels sit on VG. An ideal filter on the switch gates takes the trim pins' share down to 101 dB at tt_1v80_27C, while one on the hold gates changes nothing. The well bias adds little. Removing the ripple of NW from the hold bodies moves 62.0 to 64.5 dB at tt_1v80_27C and 57.9 to 58.5 dB at ss_1v62_85C, and removing that of WELL from the switch bodies moves either under 0.1 dB. The paths add in phase, so the trim pins limit psrr_20k at tt_1v80_27C, while at ss_1v62_85C the IP outside the bank misses 60 dB on its own. psrr_400k holds at both corners (55.3 and 54.8 dB) and the trim pins move it under 0.1 dB. This failure is still open.
+- **Trim pins that carry supply ripple into the virtual grounds.** With the trim pins tied high on VDD, psrr_20k reads 49.2 dB at tt_1v80_27C and 55.6 dB at ss_1v62_85C, against the specification's 60 dB (psrr bench, A1 and A2 extracted). Scratch copies of the bench's deck split the path, as the table shows (extracted, rejection at 20 kHz).
 
-- **Inverted code on pfet switches, and smaller switches.** Driving lvt pfet switches from an inverter on each code bit puts an on switch's gate on VSS, but an off switch then carries VDD on its gate and couples it through its overlap capacitance. psrr_20k read 50.5 dB at tt_1v80_27C and 50.3 dB at ss_1v62_85C (psrr bench, schematic), so the change was dropped. Smaller lvt nfet switches (0.42/0.15) cut the trim pins' share only to 64.6 dB at tt_1v80_27C, which leaves 57.3 dB in all (scratch copy of the psrr deck, schematic).
+  | Case | tt_1v80_27C | ss_1v62_85C |
+  |---|---|---|
+  | Trim pins on VDD, as the bench runs | 49.2 dB | 55.6 dB |
+  | Trim pins on a quiet supply | 61.1 dB | 58.9 dB |
+  | Trim pins alone rippled | 51.7 dB | 65.4 dB |
+  | Trim pins alone, ideal filter on the switch gates | 70.2 dB | 78.3 dB |
+  | Trim pins quiet, ideal filter on the hold bodies (NW) | 62.6 dB | 59.5 dB |
 
-- **A replica gate level, quiet but too low when fast and hot.** A scratch copy of the bank drove lvt nfet switches from a level GN, one diode of a replica lvt nfet above VMID, fed with 50 nA from the OTA bias line. With two inverters on each code bit, whose outputs rest on the wells of their own devices, psrr_20k rose to 62.9 dB at tt_1v80_27C and 59.2 dB at ss_1v62_85C, but the overload bench read -19.2 mV at ss_1v62_0C, where the off gate lines dip below WELL as VG swings (psrr and overload benches, schematic). A second copy drives each gate from GN and WELL through a pfet on VDD's well and an nfet on the substrate, and pulls the driver's input to VMID by an nfet on the code bit against a weak lvt pfet from GN, so every junction stays reverse-biased. It reads psrr_20k of 62.7 dB at tt_1v80_27C and 60.1 dB at ss_1v62_85C, and overload margins of 323.4 mV at tt_1v80_27C, 121.5 mV at ss_1v62_0C, 213.8 mV at ff_1v98_0C and 231.4 mV at ss_1v62_85C. At ff_1v62_85C, however, GN sits only 0.31 V above VMID, the on switches barely conduct, an on plate follows FB up to 1.65 V, and the margin is -314.6 mV (same benches, schematic). Four replica devices in series leave GN where it was. The trim pins, at VDD, sit 0.81 V above VMID there and leave 221.7 mV (overload bench, ff_1v62_85C, schematic). A quiet level must come close to that when fast and hot and still stay under VDD less its source's headroom when slow and cold, which a replica alone does not give. Neither copy was taken into the bank.
+  Most of the trim pins' share comes through the gates of the on switches, whose channels sit on VG, and the rest mostly through the drawn wiring. The paths add in phase, so the trim pins limit psrr_20k at tt_1v80_27C, where more switches are on, while at ss_1v62_85C the IP misses 60 dB even with the trim pins quiet. The drawn bank itself costs about 1.2 dB at tt_1v80_27C. With the integrator built from the extracted OTA and the bank's schematic the deck reads 50.4 dB there, and with both extracted, but no wiring between them, 49.2 dB, the same as the flat extraction. This failure is still open.
+
+- **Inverted code on pfet switches, and smaller switches.** This attempt and the next ran on the schematic before the reference's start-up stack went back on VSS, when psrr_20k read 49.2 dB at tt_1v80_27C and 54.3 dB at ss_1v62_85C. Driving lvt pfet switches from an inverter on each code bit puts an on switch's gate on VSS, but an off switch then carries VDD on its gate and couples it through its overlap capacitance. psrr_20k read 50.5 dB at tt_1v80_27C and 50.3 dB at ss_1v62_85C (psrr bench, schematic), so the change was dropped. Smaller lvt nfet switches (0.42/0.15) cut the trim pins' share only to 64.6 dB at tt_1v80_27C, which leaves 57.3 dB in all (scratch copy of the psrr deck, schematic).
+
+- **A replica gate level, quiet but too low when fast and hot.** On the same schematic, a scratch copy of the bank drove lvt nfet switches from a level GN, one diode of a replica lvt nfet above VMID, fed with 50 nA from the OTA bias line. With two inverters on each code bit, whose outputs rest on the wells of their own devices, psrr_20k rose to 62.9 dB at tt_1v80_27C and 59.2 dB at ss_1v62_85C, but the overload bench read -19.2 mV at ss_1v62_0C, where the off gate lines dip below WELL as VG swings (psrr and overload benches, schematic). A second copy drives each gate from GN and WELL through a pfet on VDD's well and an nfet on the substrate, and pulls the driver's input to VMID by an nfet on the code bit against a weak lvt pfet from GN, so every junction stays reverse-biased. It reads psrr_20k of 62.7 dB at tt_1v80_27C and 60.1 dB at ss_1v62_85C, and overload margins of 323.4 mV at tt_1v80_27C, 121.5 mV at ss_1v62_0C, 213.8 mV at ff_1v98_0C and 231.4 mV at ss_1v62_85C. At ff_1v62_85C, however, GN sits only 0.31 V above VMID, the on switches barely conduct, an on plate follows FB up to 1.65 V, and the margin is -314.6 mV (same benches, schematic). Four replica devices in series leave GN where it was. The trim pins, at VDD, sit 0.81 V above VMID there and leave 221.7 mV (overload bench, ff_1v62_85C, schematic). A quiet level must come close to that when fast and hot and still stay under VDD less its source's headroom when slow and cold, which a replica alone does not give. Neither copy was taken into the bank.
 
 - **A hold resistor without dummies.** The first drawn bank placed the two segments of the 100 kOhm hold resistor with nothing beside them, so the two segments did not see the same surroundings. A dummy segment of the same size now sits on each side, with both ends on VSS.
 
