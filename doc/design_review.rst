@@ -185,12 +185,13 @@ circuit", on the schematic. Rows named here are rows of
      - VDD reached OUT at -46.1 dB at 20 kHz and -37.4 dB at 400 kHz, set
        by the reference, and the trim pins added a second path.
      - serious
-     - The reference's core is cascoded and its sinks filtered. The trim
-       pins and the bank's well bias still couple VDD into the virtual
-       grounds.
+     - The reference's core is cascoded and its sinks filtered, which
+       takes its own share below 68 dB at 20 kHz. The on trim switches
+       still couple the trim pins' VDD into the virtual grounds, and the
+       drawn OTA sets the rejection at 400 kHz.
      - Rows ``psrr_20k`` and ``psrr_400k`` (bench ``psrr``, trim pins on
-       the same VDD) at every corner. ``psrr_20k`` is unmet and listed in
-       signoff/pending.
+       the same VDD) at every corner. Both are unmet and listed in
+       signoff/pending with their figures.
    * - T5
      - The off bank plates floated, their switch junctions conducted on the
        negative peaks, and THD drifted for milliseconds.
