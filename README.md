@@ -79,7 +79,7 @@ make pex       # extracted netlists in build/extracted/
 make plot      # the PNG of the integrator below
 ```
 
-`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the five corners leave out (slow transistors with fast passives, fast and hot at low supply, and others), in about 15 minutes, and writes the generated table doc/crossings.md. It is not part of CI.
+`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the five corners leave out (slow transistors with fast passives, fast and hot at low supply, and others), in about 10 minutes, and writes the generated table doc/crossings.md. It is not part of CI.
 
 `make test` runs the measurement tests alone (`tclsh tests/all.tcl`). `make trim CORNER=ff_1v98_0C` prints the trim step and codes that the production search chooses and the f0 they give. `make results` copies the figures of the last `signoff run` into the table above.
 
