@@ -215,8 +215,9 @@ circuit", on the schematic. Rows named here are rows of
      - minor
      - The held off plates sit where an on plate sits, so a change moves
        little charge.
-     - Bench ``trimstep`` at every corner, which prints the jump and its
-       settling; no row.
+     - Bench ``trimstep``, which prints the jump and its settling. No row
+       judges it, so it runs with ``signoff sim`` and ``signoff run``
+       leaves it out.
    * - T8
      - ``make trim`` hid signoff's errors and exit status, and a mistyped
        corner emptied earlier results.
