@@ -17,6 +17,27 @@ Tobiq is a microwatt active-RC Tow-Thomas bandpass biquad for SKY130. It selects
 
 With R2 = R4 = R and C1 = C2 = C, f0 = 1/(2 pi R C), Q = Rq/R and the gain at f0 is Rq/R1. Rq and R1 are pre-distorted for the post-filter's tilt and the OTAs' bandwidth (see `cells/tobiq.spice`).
 
+## Key parameters
+
+After the production trim, over the five corners of the results below (`signoff run signoff/tobiq.toml` on commit a07be4f). A1 and A2 are the extracted tobiq_integrator and A3 has the extracted tobiq_ota.
+
+| Parameter | Min | Typ | Max | Unit | Limit |
+|---|---|---|---|---|---|
+| Supply | 1.62 | 1.80 | 1.98 | V | |
+| Temperature | 0 | 27 | 85 | C | |
+| f0 | 19.79 | 20.06 | 20.10 | kHz | 19.4 to 20.6 |
+| Q | 1.933 | 1.992 | 2.025 | | 1.8 to 2.2 |
+| Gain at f0 | -0.23 | -0.11 | +0.03 | dB | -1 to +1 |
+| Output noise, 100 Hz to 200 kHz | 50.4 | 55.0 | 62.3 | uV rms | 90 at ss_1v62_85C |
+| THD, 200 mV rms at OUT | | -86.1 | -78.9 | dB | -46 |
+| Supply power | 30.6 | 42.9 | 54.0 | uW | 60 at tt_1v80_27C |
+| Phase margin, least of A1 to A3 | 60.1 | 67.9 | | deg | 55 |
+| Supply rejection at 20 kHz | 43.8 | 48.9 | 55.1 | dB | own row, 60 (unmet) |
+| Supply rejection at 400 kHz | 47.1 | 49.3 | 51.1 | dB | own row, 50 (unmet) |
+| Reference start-up | 38.1 | 44.5 | 53.5 | us | 100 |
+| Trim step chosen, of 0 to 30 | 2 | 11 | 24 | | own row, 1 to 29 |
+| Area of tobiq_integrator (A1 or A2) | | 59,831 | | um^2 | |
+
 ## Results
 
 Every figure below comes from one `signoff run signoff/tobiq.toml`, after the production trim search at each corner. A1 and A2 are simulated as the extracted tobiq_integrator (OTA and trim bank drawn), and A3 with the extracted tobiq_ota. The reference, the inverter's passives, the resistors around the integrators and the post-filter are schematic. Rows that the specification sets at one corner have one value, and the mismatch rows give their least and greatest sample. signoff calls a row "on the schematic" while any cell of its bench has no layout, so the View column names the cells that ran extracted.
@@ -99,11 +120,11 @@ tobiq_integrator places tobiq_ota under the left edge of tobiq_capbank and joins
 
 | Cell | Matching | Area |
 |---|---|---|
-| tobiq_ota | Input pair common-centroid (ABBA/BAAB), mirrors and the degeneration resistors XR3 and XR4 interdigitated with dummies at both ends | AREA_OTA um^2 |
-| tobiq_capbank | C0 and the bank as one array of unit MIM capacitors (18.55 um square) in a ring of dummies, the switches in one deep n-well, the hold resistor between two dummies | AREA_BANK um^2 |
-| tobiq_integrator | The two cells above | AREA_INT um^2 |
+| tobiq_ota | Input pair common-centroid (ABBA/BAAB), mirrors and the degeneration resistors XR3 and XR4 interdigitated with dummies at both ends | 7,581 um^2 |
+| tobiq_capbank | C0 and the bank as one array of unit MIM capacitors (18.55 um square) in a ring of dummies, the switches in one deep n-well, the hold resistor between two dummies | 36,185 um^2 |
+| tobiq_integrator | The two cells above | 59,831 um^2 (249.6 x 239.7 um) |
 
-The areas are those of `signoff run signoff/tobiq_a1.toml` on commit COMMIT_A1.
+The areas are those of `signoff run signoff/tobiq_a1.toml` on commit 72fb6a4, which ended in SIGNOFF PASS with `pm_a1_drawn` at 64.5 degrees (worst, ff_1v62_85C, extracted).
 
 ## Ports
 
