@@ -59,7 +59,7 @@ layout: build/layout/tobiq_integrator.mag
 
 build/layout/tobiq_integrator.mag: build/layout/tobiq_ota.mag build/layout/tobiq_capbank.mag
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	@echo "== drawing $*"

@@ -5,18 +5,7 @@ file mkdir $folder
 file delete {*}[glob -nocomplain $folder/tobiq_capbank*.mag]
 addpath $folder
 snap internal
-
-# Paint one rectangle, in um. Internal units are 5 nm.
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 200)}}]
-    paint $layer
-}
-
-# Paint a square centred on x y.
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Join metal1 to metal2 at x y.
 proc via1 {x y} {
@@ -31,30 +20,6 @@ proc via24 {x y} {
     rect m3 [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
     square via2 [expr {$x - 0.25}] $y 0.32
     square via3 [expr {$x + 0.25}] $y 0.32
-}
-
-# Draw one kit device in a cell of its own.
-proc device {name generator args} {
-    global folder
-    load $name -silent
-    set parameters [sky130::${generator}_defaults]
-    foreach {key value} $args {
-        dict set parameters $key $value
-    }
-    sky130::${generator}_draw $parameters
-    save $folder/$name
-}
-
-# Place a cell with its origin at x y.
-proc place {name x y} {
-    box values [expr {round($x * 200)}] [expr {round($y * 200)}] [expr {round($x * 200)}] [expr {round($y * 200)}]
-    getcell $name child 0 0
-}
-
-proc label_port {name layer x1 y1 x2 y2} {
-    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 200)}}]
-    label $name FreeSans 0.4 0 0 0 c $layer
-    port make
 }
 
 # generate the devices
@@ -300,15 +265,5 @@ save $folder/tobiq_capbank
 puts "tobiq_capbank: wrote $folder/tobiq_capbank.mag"
 
 # check
-select top cell
-drc check
-drc catchup
-set count [drc listall count total]
-puts "tobiq_capbank: DRC count $count"
-foreach {why boxes} [drc listall why] {
-    puts "  $why: [llength $boxes]"
-    foreach area [lrange $boxes 0 5] {
-        puts "    at [lmap value $area {format %.3f [expr {$value / 200.0}]}] um"
-    }
-}
+report_drc tobiq_capbank
 quit -noprompt

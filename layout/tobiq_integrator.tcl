@@ -4,17 +4,7 @@ set folder build/layout
 file delete -force $folder/tobiq_integrator.mag
 addpath $folder
 snap internal
-
-# Paint one rectangle, in um. Internal units are 5 nm.
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 200)}}]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Wires 0.4 um wide between two points, horizontal or vertical
 proc wire {layer x1 y1 x2 y2} {
@@ -39,17 +29,6 @@ proc via34 {x y} {
     square m3 $x $y 0.4
     square m4 $x $y 0.4
     square via3 $x $y 0.32
-}
-
-proc place {name x y} {
-    box values [expr {round($x * 200)}] [expr {round($y * 200)}] [expr {round($x * 200)}] [expr {round($y * 200)}]
-    getcell $name child 0 0
-}
-
-proc label_port {name layer x1 y1 x2 y2} {
-    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 200)}}]
-    label $name FreeSans 0.4 0 0 0 c $layer
-    port make
 }
 
 load tobiq_integrator -silent
@@ -129,16 +108,5 @@ save $folder/tobiq_integrator
 puts "tobiq_integrator: wrote $folder/tobiq_integrator.mag"
 
 # check
-select top cell
-puts "tobiq_integrator: bounding box [lmap value [box values] {format %.3f [expr {$value / 200.0}]}] um"
-drc check
-drc catchup
-set count [drc listall count total]
-puts "tobiq_integrator: DRC count $count"
-foreach {why boxes} [drc listall why] {
-    puts "  $why: [llength $boxes]"
-    foreach area [lrange $boxes 0 5] {
-        puts "    at [lmap value $area {format %.3f [expr {$value / 200.0}]}] um"
-    }
-}
+report_drc tobiq_integrator
 quit -noprompt
