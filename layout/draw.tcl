@@ -12,6 +12,13 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# Join metal1 to metal2 at x y.
+proc via1 {x y} {
+    square m1 $x $y 0.32
+    square m2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
 # Draw one kit device in a cell of its own.
 proc device {name generator args} {
     global folder

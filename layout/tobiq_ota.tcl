@@ -7,13 +7,6 @@ addpath $folder
 snap internal
 source [file join [file dirname [info script]] draw.tcl]
 
-# Join metal1 to metal2 at x y.
-proc via1 {x y} {
-    square m1 $x $y 0.32
-    square m2 $x $y 0.32
-    square via1 $x $y 0.26
-}
-
 # Join metal2 to metal3 at x y.
 proc via2 {x y} {
     square m2 $x $y 0.4

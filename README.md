@@ -156,5 +156,5 @@ The post-filter is sized for an ADC that samples its 5 pF capacitor at 400 kS/s,
 | tcl/ | The measurement library: raw-file reader, bandpass, loop gain, THD, noise, power, worst-corner pick and the trim search |
 | tests/ | tcltest cases for the library, with the inputs that the project writes in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | The configurations (the filter, and the drawn A1 alone), the locked limits and the pending list |
-| layout/ | One Magic Tcl script for each drawn cell, and the plot script |
+| layout/ | One Magic Tcl script for each drawn cell, the drawing commands they share, and the plot script |
 | doc/ | The design review, the log of design failures, the crossings table and the layout plot |
