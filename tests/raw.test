@@ -71,7 +71,14 @@ test raw-header-only {a file with a header and no data is an error} -body {
 } -returnCodes error -match glob -result {*truncated*}
 
 test raw-garbled {a garbled header is an error} -body {
-    ::raw::read [file join $root tests cases garbled.raw]
+    set garbled [file join $folder garbled.raw]
+    set channel [open $garbled w]
+    puts -nonewline $channel [join {
+        "Title: * garbled raw file for the reader's tests" "Plotname: AC Analysis" "Flags: complex"
+        "No. Variables: two" "No. Points: 3" "Variables:" "\t0\tfrequency\tfrequency grid=3"
+        "\t1\tv(b)\tvoltage" "Values:" " 0\t1.0e+01,0.0e+00" "\t1.0e+00,0.0e+00" ""} \n]
+    close $channel
+    ::raw::read $garbled
 } -returnCodes error -match glob -result {*'No. Variables' is 'two'*}
 
 test raw-empty {an empty file is an error} -body {
