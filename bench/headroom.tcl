@@ -2,44 +2,18 @@
 
 source [file join [file dirname [info script]] .. tcl tobiq.tcl]
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Return a dict of subcircuit name to its instance lines, continuations joined.
-proc subcircuits {text} {
-    set cells {}
-    set name {}
-    foreach line [split $text \n] {
-        set line [string trim [regsub {\s*\$.*$} $line {}]]
-        if {[string index $line 0] eq "+" && $name ne {}} {
-            set body [dict get $cells $name]
-            lset body end "[lindex $body end] [string range $line 1 end]"
-            dict set cells $name $body
-        } elseif {[regexp -nocase {^\.subckt\s+(\S+)} $line -> found]} {
-            set name [string tolower $found]
-            dict set cells $name {}
-        } elseif {[regexp -nocase {^\.ends} $line]} {
-            set name {}
-        } elseif {$name ne {} && [regexp -nocase {^x} $line]} {
-            dict lappend cells $name [string tolower $line]
-        }
-    }
-    return $cells
-}
-
 # Return {path model} of every transistor under a cell, the trim bank and the
 # drawn dummies (drain and source on one net, so vds is zero) left out.
 # A flat extracted integrator holds the bank's devices too, and each of them
 # has a terminal on the bank's isolated wells (well, nw, or xbank_well once
 # extraction flattens the names), so those are dropped.
-proc transistors {cells cell prefix} {
+proc transistors {text cell prefix} {
     set found {}
-    foreach line [dict get $cells $cell] {
-        set words [regexp -all -inline {\S+} $line]
+    foreach words [lindex [::tobiq::subckt $text $cell] 1] {
+        set words [string tolower $words]
+        if {[string index $words 0] ne "x"} {
+            continue
+        }
         set model [lsearch -inline -regexp $words {^sky130_fd_pr__[np]fet}]
         if {$model ne {}} {
             set nets [lrange $words 1 4]
@@ -52,8 +26,8 @@ proc transistors {cells cell prefix} {
             continue
         }
         set child [lindex [lsearch -all -inline -not -glob $words *=*] end]
-        if {$child ne "tobiq_capbank" && [dict exists $cells $child]} {
-            lappend found {*}[transistors $cells $child $prefix.[lindex $words 0]]
+        if {$child ne "tobiq_capbank" && [regexp -nocase -line "^\\s*\\.subckt\\s+$child\\s" $text]} {
+            lappend found {*}[transistors $text $child $prefix.[lindex $words 0]]
         }
     }
     return $found
@@ -61,16 +35,15 @@ proc transistors {cells cell prefix} {
 
 ::tobiq::main {
     # collect the OTA devices as simulated, schematic or extracted
-    set text [read_text [::spice::env NETLIST]]
+    set text [::tobiq::read_text [::spice::env NETLIST]]
     foreach cell {tobiq_integrator tobiq_inverter} {
         if {![::tobiq::netlist_has $cell]} {
-            append text \n [read_text [file join $::tobiq::root cells $cell.spice]]
+            append text \n [::tobiq::read_text [file join $::tobiq::root cells $cell.spice]]
         }
     }
-    set cells [subcircuits $text]
     set devices {}
     foreach {instance cell} {xa1 tobiq_integrator xa2 tobiq_integrator xa3 tobiq_inverter} {
-        set own [transistors $cells $cell $instance]
+        set own [transistors $text $cell $instance]
         if {[llength $own] == 0} {
             error "$instance holds no OTA transistor"
         }

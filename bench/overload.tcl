@@ -7,27 +7,6 @@ set rating 1.8
 set start 0.2e-3
 set stop 0.6e-3
 
-# Return the port list of a subcircuit and the lines of its body.
-proc subckt {text name} {
-    if {![regexp -nocase -indices "\\n\\.subckt\\s+$name\\s" "\n$text" found]} {
-        error "no subcircuit $name"
-    }
-    set begin [expr {[lindex $found 0]}]
-    set end [string first "\n.ends" [string tolower "\n$text"] $begin]
-    set lines {}
-    set header {}
-    foreach line [split [string range "\n$text" $begin $end] \n] {
-        set line [string trim $line]
-        if {[string index $line 0] eq "+"} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } elseif {$line ne {} && [string index $line 0] ne "*"} {
-            lappend lines [regexp -all -inline {\S+} [regsub {\s*\$.*$} $line {}]]
-        }
-    }
-    set header [lindex $lines 0]
-    list [lmap port [lrange $header 2 end] {string tolower $port}] [lrange $lines 1 end]
-}
-
 # Return the nodes of one instance line, without its subcircuit name and parameters.
 proc instance_nodes {lines instance} {
     foreach line $lines {
@@ -44,13 +23,6 @@ proc instance_nodes {lines instance} {
         }
     }
     error "no instance $instance"
-}
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Return the simulator's name of a bank net, given the bank's ports and the
@@ -76,21 +48,24 @@ proc resolve {net levels} {
     # read the hierarchy down to the bank
     # A drawn integrator is extracted flat, so its bank devices are the ones
     # on a net of the bank (xbank_*), one level below the integrator.
-    set netlist [read_text [::spice::env NETLIST]]
-    lassign [subckt [::tobiq::top_text] tobiq] topPorts topLines
+    set netlist [::tobiq::read_text [::spice::env NETLIST]]
+    lassign [::tobiq::subckt [::tobiq::top_text] tobiq] topPorts topLines
     set fixture [::tobiq::fixture $n ramp "VSIG sig vref SIN(0 $amplitude 20k)"]
     set dutNodes [instance_nodes [split $fixture \n] XDUT]
-    if {[::tobiq::netlist_has tobiq_integrator]} {
-        lassign [subckt $netlist tobiq_integrator] integratorPorts integratorLines
+    set integratorText $netlist
+    if {![::tobiq::netlist_has tobiq_integrator]} {
+        set integratorText [::tobiq::read_text [file join $::tobiq::root cells tobiq_integrator.spice]]
+    }
+    lassign [::tobiq::subckt $integratorText tobiq_integrator] integratorPorts integratorLines
+    if {[lsearch -index end -nocase $integratorLines tobiq_capbank] >= 0} {
+        lassign [::tobiq::subckt $netlist tobiq_capbank] bankPorts bankLines
+        set bankLevels [list [list xbank $bankPorts [instance_nodes $integratorLines XBANK]]]
+    } else {
         set bankLines [lmap line $integratorLines {
             if {![regexp -nocase {^\S+(\s+\S+){0,3}\s+xbank_} $line]} continue
             set line
         }]
         set bankLevels {}
-    } else {
-        lassign [subckt $netlist tobiq_capbank] bankPorts bankLines
-        lassign [subckt [read_text [file join $::tobiq::root cells tobiq_integrator.spice]] tobiq_integrator] integratorPorts integratorLines
-        set bankLevels [list [list xbank $bankPorts [instance_nodes $integratorLines XBANK]]]
     }
     puts "overload: [llength $bankLines] lines of the bank"
 

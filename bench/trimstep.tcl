@@ -23,9 +23,8 @@ set change 1.2e-3
             lappend sources "VTA$bit ta$bit 0 PWL(0 0 10u {vdd*$before} $change {vdd*$before} [expr {$change + 1e-6}] {vdd*$after})"
             lappend pins ta$bit
         }
-        set fixture [::tobiq::fixture $n ramp "VSIG sig vref SIN(0 $amplitude 20k)"]
         set codes [lreplace [::tobiq::code_nodes $n] 0 3 {*}$pins]
-        regsub {(XDUT vdd_ip 0 vmid in out) .* tobiq} $fixture "\\1 $codes tobiq" fixture
+        set fixture [::tobiq::fixture $n ramp "VSIG sig vref SIN(0 $amplitude 20k)" static $codes]
         ::tobiq::run_deck step_$label "Tobiq with TA $first then $next at step $n" \
             [join [list $fixture {*}$sources ".option method=gear reltol=1e-4"] \n] \
             [list "tran 0.2u 1.6m 0 0.2u uic" "linearize v(out)" "write step_$label.raw v(out)"] step_$label.raw

@@ -35,21 +35,44 @@ proc ::tobiq::includes {{top {}}} {
     join $lines \n
 }
 
-# Whether signoff's netlist holds a cell, as it does once the cell is drawn.
-proc ::tobiq::netlist_has {cell} {
-    set channel [open [::spice::env NETLIST]]
+# Whole text of a file
+proc ::tobiq::read_text {path} {
+    set channel [open $path]
     set text [read $channel]
     close $channel
-    regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text
+    return $text
+}
+
+# Whether signoff's netlist holds a cell, as it does once the cell is drawn.
+proc ::tobiq::netlist_has {cell} {
+    regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" [read_text [::spice::env NETLIST]]
 }
 
 # Text of the top cell
 proc ::tobiq::top_text {} {
     variable root
-    set channel [open [file join $root cells tobiq.spice]]
-    set text [read $channel]
-    close $channel
-    return $text
+    read_text [file join $root cells tobiq.spice]
+}
+
+# Return the lowercase port list of a subcircuit in a netlist's text, and the
+# lines of its body as lists of words, continuations joined and comments dropped.
+proc ::tobiq::subckt {text name} {
+    if {![regexp -nocase -indices "\\n\\.subckt\\s+$name\\s" "\n$text" found]} {
+        error "no subcircuit $name"
+    }
+    set begin [lindex $found 0]
+    set end [string first "\n.ends" [string tolower "\n$text"] $begin]
+    set lines {}
+    foreach line [split [string range "\n$text" $begin $end] \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "+"} {
+            lset lines end [concat [lindex $lines end] [regexp -all -inline {\S+} [string range $line 1 end]]]
+        } elseif {$line ne {} && [string index $line 0] ne "*"} {
+            lappend lines [regexp -all -inline {\S+} [regsub {\s*\$.*$} $line {}]]
+        }
+    }
+    set header [lindex $lines 0]
+    list [lmap port [lrange $header 2 end] {string tolower $port}] [lrange $lines 1 end]
 }
 
 # Trim pins tied to the supply or ground for step n, TA0..TA3 then TB0..TB3.
@@ -71,8 +94,12 @@ proc ::tobiq::code_nodes {n} {
 # 5 pF through the ADC's transmission gate at 400 kS/s, tracking for the first
 # half of each period and holding the sample for the second half. The
 # integrator outputs start from mid-supply, because at ss, 0 C with res and
-# cap low the operating point is found no other way.
-proc ::tobiq::fixture {n supply signal {load static}} {
+# cap low the operating point is found no other way. A bench may give the
+# trim pins' nodes in place of those of step n.
+proc ::tobiq::fixture {n supply signal {load static} {codes {}}} {
+    if {$codes eq {}} {
+        set codes [code_nodes $n]
+    }
     if {$supply eq "ramp"} {
         set lines [list "VSUP vdd 0 PWL(0 0 10u {vdd})" "VREF vref 0 PWL(0 0 10u {vdd/2})"]
     } else {
@@ -83,7 +110,7 @@ proc ::tobiq::fixture {n supply signal {load static}} {
         "RMID vref vmid 10k" \
         $signal \
         "RSRC sig in 1k" \
-        "XDUT vdd_ip 0 vmid in out [code_nodes $n] tobiq" \
+        "XDUT vdd_ip 0 vmid in out $codes tobiq" \
         ".nodeset v(xdut.bp)={vdd/2} v(xdut.lp)={vdd/2} v(xdut.inv)={vdd/2}"
     if {$load eq "static"} {
         lappend lines "CADC out 0 5p"

@@ -114,3 +114,4 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 - **Noise shares that did not add up.** ngspice names resistor and diode noise `onoise_r.` and `onoise_d.` but transistor noise `onoise.m.`, so the first noise bench booked no resistor. The bench now fails when the groups do not add up to the total within 2%.
 - **A noise band that missed its edge.** A decade sweep from 100 Hz never lands on 200 kHz. The sweep runs to 250 kHz and the integral stops at 200 kHz.
 - **Sampled THD of -35 dB at ss_1v62_0C.** The first ADC model in the `sampled` bench used a standard-threshold transmission gate of 2 and 4 um, whose on-resistance at mid-supply, 1.62 V and 0 C is large and signal dependent, so the samples did not settle. This was the bench's ADC, not the IP. The model now uses a low-threshold gate of 10 and 20 um (-62.4 dB at ss_1v62_0C), and the README states what the ADC's switch must do.
+- **No bank device found on the schematic.** Once tobiq_integrator was listed for its layout, signoff's schematic netlist (`signoff sim --schematic`) held the integrator with its XBANK instance, and the overload bench, which took any integrator in the netlist for the flat extracted one, found no device and stopped. The bench now reads the bank hierarchically wherever the integrator instantiates tobiq_capbank, and reads 351.09 mV on the schematic and 336.68 mV extracted at tt_1v80_27C (overload bench).
