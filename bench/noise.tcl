@@ -41,7 +41,9 @@ proc noise_group {device} {
         [join [list [::tobiq::fixture $n dc "VSIG sig vref DC 0 AC 1"] \
             "VCFB cfb vref DC 0 AC 1" "VCVG cvg vref DC 0" "XCAP cfb cvg vref $bits vdd vdd 0 tobiq_capbank"] \n] \
         [list "ac lin 1 20k 20k" "let c_int = mag(i(vcvg)) / (2 * pi * 20e3)" "print c_int" \
-            "noise v(out) vsig dec 50 100 250k 1" "setplot noise1" "write noise.raw all"] noise.raw]
+            "noise v(out) vsig dec 50 100 250k 1" "setplot noise1" "write noise.raw all" \
+            "noise v(xdut.bp) vsig dec 50 100 250k" "setplot noise3" "write noise_bp.raw onoise_spectrum"] \
+        [list noise.raw noise_bp.raw]]
 
     # integrate the spectrum and each device's share
     set plot [::spice::plot noise.raw]
@@ -67,9 +69,14 @@ proc noise_group {device} {
         error "the noise run printed no c_int"
     }
 
+    # same band at BP, ahead of the post-filter
+    set bp [::spice::plot noise_bp.raw]
+    set vn_bp [::measure::integrated_noise [::raw::vector $bp frequency] [::raw::vector $bp onoise_spectrum] 100 200e3]
+
     set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
     set boltzmann 1.380649e-23
     ::tobiq::figure vn_uvrms [expr {$vn * 1e6}]
+    ::tobiq::figure vn_bp_uvrms [expr {$vn_bp * 1e6}]
     ::tobiq::figure c_int_pf [expr {$capacitance * 1e12}]
     ::tobiq::figure k_out [expr {$vn * $vn * $capacitance / ($boltzmann * $kelvin)}]
     foreach group [lsort [dict keys $groups]] {
