@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF := signoff
 
-.PHONY: all corner sim trim test check signoff results budget layout lvs pex plot model-check datasheet crossings
+.PHONY: all corner sim trim test check signoff results budget layout lvs pex plot model-check records datasheet crossings
 
 all: check
 
@@ -39,10 +39,24 @@ signoff:
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
+		name=$$(basename $$config .toml); \
+		{ git rev-parse --short HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } 2>/dev/null | paste -sd' ' > build/signoff/$$name.commit; \
 	done
 
+# Fit the model at every corner and compare its f0 with the transistors'.
+model-check:
+	tclsh tcl/modelcheck.tcl check build/model-check
+
+# Records too long for CI, on the model fitted by model-check.
+records: model-check
+	tclsh tcl/modelcheck.tcl records build/model-check build/records
+
+# Print the error budget against the last signoff run.
+budget:
+	@tclsh tcl/budget.tcl build/signoff/tobiq
+
 # Parts that are not built yet fail, so that nothing reads them as done.
-budget model-check datasheet:
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
