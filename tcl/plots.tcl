@@ -32,7 +32,8 @@ proc ::plots::trim_step {folder} {
 
 # Read the plot of a raw file whose name matches a pattern
 proc ::plots::raw_plot {path {pattern *}} {
-    if {[catch {::raw::plot [::raw::read $path] $pattern} plot]} {
+    set plots [::raw::read $path]
+    if {[catch {::raw::plot $plots $pattern} plot]} {
         error "$path: $plot"
     }
     return $plot
@@ -50,16 +51,24 @@ proc ::plots::vector {path plot name} {
 proc ::plots::response {path} {
     set plot [raw_plot $path]
     set freqs [::spice::real [vector $path $plot frequency]]
-    set gains [::spice::magnitude [vector $path $plot v(out)] [vector $path $plot v(in)]]
-    lmap f $freqs gain $gains {list $f [::measure::db $gain]}
+    set out [vector $path $plot v(out)]
+    set in [vector $path $plot v(in)]
+    if {[catch {lmap f $freqs gain [::spice::magnitude $out $in] {list $f [::measure::db $gain]}} rows]} {
+        error "$path: $rows"
+    }
+    return $rows
 }
 
 # Rejection from VDD to OUT in dB
 proc ::plots::rejection {path} {
     set plot [raw_plot $path]
     set freqs [::spice::real [vector $path $plot frequency]]
-    set ratios [::spice::magnitude [vector $path $plot v(vdd)] [vector $path $plot v(out)]]
-    lmap f $freqs ratio $ratios {list $f [::measure::db $ratio]}
+    set vdd [vector $path $plot v(vdd)]
+    set out [vector $path $plot v(out)]
+    if {[catch {lmap f $freqs ratio [::spice::magnitude $vdd $out] {list $f [::measure::db $ratio]}} rows]} {
+        error "$path: $rows"
+    }
+    return $rows
 }
 
 # Output noise density in nV/sqrt(Hz)
@@ -154,6 +163,7 @@ proc ::plots::corner_order {names} {
     }} $corners] $names
 }
 
+# Plot the response at each corner at its own trim step
 proc ::plots::response_plot {run data output} {
     variable corners
     set files {}
@@ -167,6 +177,7 @@ proc ::plots::response_plot {run data output} {
         [dict create data $files titles $corners]
 }
 
+# Plot the noise density at OUT and at BP
 proc ::plots::noise_plot {run data output} {
     variable noise_corner
     set folder [file join $run spec noise $noise_corner]
@@ -178,6 +189,7 @@ proc ::plots::noise_plot {run data output} {
         [dict create out_data $out bp_data $bp corner $noise_corner]
 }
 
+# Plot the supply rejection at each corner
 proc ::plots::psrr_plot {run data output limits} {
     variable corners
     set files {}
@@ -202,6 +214,7 @@ proc ::plots::psrr_plot {run data output limits} {
         [dict create data $files titles $corners limits $marks]
 }
 
+# Plot the model's centre frequency at every trim step
 proc ::plots::trim_plot {records data output limits} {
     variable corners
     set files {}
@@ -216,6 +229,7 @@ proc ::plots::trim_plot {records data output limits} {
         [dict create data $files titles $corners f0_min [limit $limits f0 min] f0_max [limit $limits f0 max]]
 }
 
+# Plot the model's THD at every corner in the records
 proc ::plots::thd_plot {records data output limits} {
     set found [corner_order [lmap folder [glob -nocomplain -types d -directory $records *] {file tail $folder}]]
     if {[llength $found] == 0} {
