@@ -38,27 +38,28 @@ check: test layout signoff
 signoff:
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
+		stamp=$$({ git rev-parse --short HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } 2>/dev/null | paste -sd' '); \
 		$(SIGNOFF) run $$config || exit 1; \
-		name=$$(basename $$config .toml); \
-		{ git rev-parse --short HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } 2>/dev/null | paste -sd' ' > build/signoff/$$name.commit; \
+		echo "$$stamp" > build/signoff/$$(basename $$config .toml).commit; \
 	done
 
 # Fit the model at every corner and compare its f0 with the transistors'.
 model-check:
 	tclsh tcl/modelcheck.tcl check build/model-check
 
-# Records too long for CI, on the model fitted by model-check.
-records: model-check
-	tclsh tcl/modelcheck.tcl records build/model-check build/records
+# Records too long for CI, on the model fitted in the last signoff run.
+records:
+	tclsh tcl/modelcheck.tcl records build/signoff/tobiq build/records
 
 # Print the error budget against the last signoff run.
 budget:
 	@tclsh tcl/budget.tcl build/signoff/tobiq
 
-# Parts that are not built yet fail, so that nothing reads them as done.
-datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# Write the datasheet and its plots from the last signoff run and the records.
+datasheet: records
+	tclsh tcl/plots.tcl build/signoff/tobiq build/records doc/plots
+	tclsh tcl/datasheet.tcl build/signoff/tobiq build/signoff/tobiq build/records doc/datasheet.md
+	tclsh tcl/results.tcl build/signoff/tobiq $(CONFIG) doc/datasheet.md
 
 # Copy the figures of the last signoff run into the README's results table.
 results:

@@ -233,3 +233,54 @@ circuit", on the schematic. Rows named here are rows of
        visible text and each row's limit, and refuses a run that did not
        end in SIGNOFF PASS or OPEN.
      - Tests in ``tests/results.test``.
+
+Model
+-----
+
+The real-number model was checked against the plan's model section and the
+specification's model rows by running it at every corner against the
+transistors. Each case below was found in those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A model with fixed default values would agree with the transistors
+       only by chance, and would not follow a slip in a block.
+     - serious
+     - Every model parameter defaults to zero and the model stops at time
+       zero unless the bench gives it. The model bench measures R1, Rq,
+       R2, R4, R3, C3, Rpf, Cpf, C0, Cu and the OTA at the corner that
+       signoff gives it, through the same netlist as the transistors.
+     - Row ``model_f0`` at every corner; test ``model-missing-parameter``;
+       the fault ``tests/faults/r1_copied_from_r4.patch``, caught by row
+       ``gain_f0``.
+   * - M2
+     - The model's f0 differs from the transistors' by the OTAs' finite
+       bandwidth and the post-filter's tilt, each near 0.5%, against the
+       1% limit.
+     - serious
+     - Each OTA is a one-pole fit through its gain at 10 Hz and at 20 kHz
+       under about A1's load, and the post-filter drives the 5 pF load in
+       the model, so both effects are modelled.
+     - Row ``model_f0`` (worst 0.72% at ss_1v62_85C in ``make
+       model-check``).
+   * - M3
+     - An explicit solver step too long for the OTA loops makes the model
+       diverge, and a step too short makes a run take minutes.
+     - minor
+     - A 25 ns step keeps 2 pi GBW STEP under 1 for the fastest fitted OTA
+       (6.2 MHz), and the noise record is 4 ms.
+     - Test ``model-ideal-biquad``; the model bench prints ``run_s``.
+   * - M4
+     - The model's output is meaningless while the supply is below its
+       range.
+     - minor
+     - OUT_VALID is asserted only while VDD - VSS is 1.62 V or more.
+     - Test ``model-supply-flag``.

@@ -41,22 +41,19 @@ module tobiq_ota import tobiq_pkg::*; #(
     noise <= noisy ? SIGMA * sample : 0.0;
   end
 
-  // Limit the output smoothly between its rails, so that distortion grows
-  // with the swing as the output stage runs out of room.
+  // Limit the output between its rails. The curve stays within 0.01% of a
+  // straight line up to 30% of the way to a limit and bends sharply near it,
+  // as a class-A output stage does.
   always @* begin
     top = vdd - HIGH;
     bottom = vss + LOW;
     middle = 0.5 * (top + bottom);
     half = 0.5 * (top - bottom);
-    out = middle + half * tanh((state - middle) / half);
+    out = middle + half * limit((state - middle) / half);
   end
 
-  function automatic real tanh(real x);
-    real e;
-    if (x > 20.0) return 1.0;
-    if (x < -20.0) return -1.0;
-    e = $exp(2.0 * x);
-    return (e - 1.0) / (e + 1.0);
+  function automatic real limit(real x);
+    return x / $pow(1.0 + $pow(x < 0.0 ? -x : x, 8.0), 0.125);
   endfunction
 
 endmodule

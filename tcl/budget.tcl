@@ -1,47 +1,9 @@
 # Tobiq error budget against the last signoff run
 
-package require csv
+source [file join [file dirname [info script]] run.tcl]
 
 lassign $argv folder
-set corners {tt_1v80_27C ss_1v62_85C ss_1v62_0C ff_1v98_0C ff_1v62_85C}
-
-# Read a whole file, or fail.
-proc slurp {path} {
-    if {![file readable $path]} {
-        error "budget: cannot read $path; run make check first"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Figures that a bench printed at one corner.
-proc bench_figures {folder bench corner} {
-    set figures [dict create]
-    foreach line [split [slurp [file join $folder spec $bench $corner command.log]] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
-# Values of one row at the five corners, from values.csv.
-proc row_values {rows name} {
-    global corners
-    set values [dict create]
-    foreach record $rows {
-        lassign $record row where value
-        if {$row eq $name && $where in $corners} {
-            dict set values $where $value
-        }
-    }
-    if {[dict size $values] == 0} {
-        error "budget: the run has no values of row $name"
-    }
-    return $values
-}
+set corners $::run::corners
 
 # Worst value by a key function, as {corner value}.
 proc worst {values score} {
@@ -56,24 +18,10 @@ proc worst {values score} {
     lrange $best 0 1
 }
 
-# name the run
-set report [slurp [file join $folder report.json]]
-if {![regexp {"verdict":\s*"(\w+)"} $report -> verdict]} {
-    error "budget: report.json holds no verdict"
-}
-set run "signoff run of [clock format [file mtime [file join $folder report.json]] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
-set stamp [file join [file dirname $folder] [file tail $folder].commit]
-if {[file readable $stamp]} {
-    append run " on commit [string trim [slurp $stamp]]"
-}
-append run ", SIGNOFF $verdict"
+set run [::run::name $folder]
 puts "Tobiq error budget, figures from the $run ([file join $folder spec values.csv])"
 puts ""
-
-set rows {}
-foreach line [lrange [split [string trim [slurp [file join $folder spec values.csv]]] \n] 1 end] {
-    lappend rows [::csv::split $line]
-}
+set rows [::run::rows $folder]
 
 # noise and dynamic range
 puts "## Noise, DR = 20 log10(Vrms sqrt(C/K)) + 84 dB at 200 mV rms"
@@ -82,14 +30,14 @@ puts "| Corner | vn at OUT (uV rms) | K at OUT | C chosen (pF) | DR from K and C
 puts "|---|---|---|---|---|---|---|---|"
 set noisiest {}
 foreach corner $corners {
-    set f [bench_figures $folder noise $corner]
+    set f [::run::bench_figures $folder noise $corner]
     if {$noisiest eq {} || [dict get $f vn_uvrms] > [lindex $noisiest 1]} {
         set noisiest [list $corner [dict get $f vn_uvrms]]
     }
 }
 set shown [lsort -unique [list ss_1v62_85C [lindex $noisiest 0]]]
 foreach corner $shown {
-    set f [bench_figures $folder noise $corner]
+    set f [::run::bench_figures $folder noise $corner]
     set k [dict get $f k_out]
     set c [dict get $f c_int_pf]
     set dr [expr {20.0 * log10(0.2 * sqrt($c / $k)) + 84.0}]
@@ -105,21 +53,21 @@ puts "## f0, Q, gain and power"
 puts ""
 puts "| Quantity | Worst corner | Worst figure | Budget | Limit |"
 puts "|---|---|---|---|---|"
-lassign [worst [row_values $rows f0] {value {expr {abs($value - 20.0)}}}] corner value
+lassign [worst [::run::row_values $rows f0] {value {expr {abs($value - 20.0)}}}] corner value
 puts [format "| f0 after trim | %s | %.3f kHz (%+.2f%%) | ±2.2%% | ±3%% |" $corner $value [expr {($value - 20.0) / 20.0 * 100}]]
-lassign [worst [row_values $rows q] {value {expr {abs($value - 2.0)}}}] corner value
+lassign [worst [::run::row_values $rows q] {value {expr {abs($value - 2.0)}}}] corner value
 puts [format "| Q | %s | %.3f (%+.1f%%) | ±8%% | 1.8 to 2.2 |" $corner $value [expr {($value - 2.0) / 2.0 * 100}]]
-lassign [worst [row_values $rows gain_f0] {value {expr {abs($value)}}}] corner value
+lassign [worst [::run::row_values $rows gain_f0] {value {expr {abs($value)}}}] corner value
 puts [format "| Gain at f0 | %s | %+.3f dB | ±0.5 dB | ±1 dB |" $corner $value]
-set tt [dict get [row_values $rows power] tt_1v80_27C]
+set tt [dict get [::run::row_values $rows power] tt_1v80_27C]
 puts [format "| Power, typical | tt_1v80_27C | %.2f uW | 45 uW | 60 uW |" $tt]
-lassign [worst [row_values $rows power_corners] {value {expr {$value}}}] corner value
+lassign [worst [::run::row_values $rows power_corners] {value {expr {$value}}}] corner value
 puts [format "| Power, highest corner | %s | %.2f uW | 45 uW | 60 uW (own row) |" $corner $value]
-lassign [worst [row_values $rows thd] {value {expr {$value}}}] corner value
+lassign [worst [::run::row_values $rows thd] {value {expr {$value}}}] corner value
 puts [format "| THD, 200 mV rms | %s | %.2f dB | -55 dB | -46 dB |" $corner $value]
 foreach ota {a1 a2 a3} {
-    lassign [worst [row_values $rows pm_$ota] {value {expr {-$value}}}] corner value
+    lassign [worst [::run::row_values $rows pm_$ota] {value {expr {-$value}}}] corner value
     puts [format "| Phase margin, %s | %s | %.1f deg | 60 deg | 55 deg |" [string toupper $ota] $corner $value]
 }
-lassign [worst [row_values $rows startup] {value {expr {$value}}}] corner value
+lassign [worst [::run::row_values $rows startup] {value {expr {$value}}}] corner value
 puts [format "| Reference start-up | %s | %.1f us | 20 us | 100 us |" $corner $value]

@@ -104,11 +104,11 @@ proc ::model::noise {folder ta tb} {
 }
 
 # Output rms and THD of the model for a 20 kHz tone of an input amplitude,
-# over the last 10 periods of a 1 ms record.
+# over 10 periods from 0.45 ms of a 1 ms record.
 proc ::model::thd {folder ta tb amplitude name} {
     variable step
     run $folder mode=tone ta=$ta tb=$tb amplitude=$amplitude frequency=20e3 samples=2000 out=$name.dat
     lassign [::spectrum::read_columns [file join $folder $name.dat] 3] times inputs outputs
-    set figures [::measure::thd $times $outputs 20e3 0.5e-3 10]
+    set figures [::measure::thd $times $outputs 20e3 0.45e-3 10]
     list [expr {[dict get $figures fundamental] / sqrt(2.0)}] [dict get $figures thd_db]
 }

@@ -58,38 +58,63 @@ proc report {found} {
 }
 
 # Sweep the whole trim range and the output amplitude on the model fitted at
-# each corner, and write the records.
-proc records {out folder} {
-    global corners
-    foreach corner $corners {
-        set fitted [file join $out spec model $corner]
-        set target [file join $folder $corner]
-        file mkdir $target
-        puts "records: trim range at $corner"
-        set lines [list "# f0 of the model over the trim range, fitted by signoff sim at $corner" "# n f0_hz"]
-        for {set n $::trim::first} {$n <= $::trim::last} {incr n} {
-            lassign [::trim::codes $n] ta tb
-            if {[catch {::model::bandpass $fitted $ta $tb trim_$n} figures]} {
-                lappend lines "# step $n failed: $figures"
-                continue
-            }
-            lappend lines "$n [format %.2f [dict get $figures f0]]"
-        }
-        write_lines [file join $target trim.dat] $lines
+# one corner, and write the records.
+proc records {out folder corner} {
+    set fitted [file join $out spec model $corner]
+    set target [file join $folder $corner]
+    file mkdir $target
 
-        puts "records: THD against amplitude at $corner"
-        set lines [list "# THD of the model at 20 kHz at the production trim step, fitted at $corner" "# amplitude_mv_rms thd_db"]
-        set n [production_step $fitted]
+    # Compile the model's present sources against the run's parameters.
+    file copy -force [file join $fitted params.svh] $target
+    ::model::compile $target
+    puts "records: trim range at $corner"
+    set lines [list "# f0 of the model over the trim range, fitted in [file normalize $fitted]" "# n f0_hz"]
+    for {set n $::trim::first} {$n <= $::trim::last} {incr n} {
         lassign [::trim::codes $n] ta tb
-        foreach amplitude {0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7} {
-            if {[catch {::model::thd $fitted $ta $tb $amplitude tone} result]} {
-                lappend lines "# input $amplitude V failed: $result"
-                continue
-            }
-            lassign $result rms thd
-            lappend lines [format "%.2f %.2f" [expr {$rms * 1e3}] $thd]
+        if {[catch {::model::bandpass $target $ta $tb trim_$n} figures]} {
+            lappend lines "# step $n failed: $figures"
+            continue
         }
-        write_lines [file join $target thd.dat] $lines
+        lappend lines "$n [format %.2f [dict get $figures f0]]"
+    }
+    write_lines [file join $target trim.dat] $lines
+
+    puts "records: THD against amplitude at $corner"
+    set n [production_step $fitted]
+    lassign [::trim::codes $n] ta tb
+    set lines [list "# THD of the model at 20 kHz at the production step $n, fitted in [file normalize $fitted]" "# amplitude_mv_rms thd_db"]
+    foreach amplitude {0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7} {
+        if {[catch {::model::thd $target $ta $tb $amplitude tone} result]} {
+            lappend lines "# input $amplitude V failed: $result"
+            continue
+        }
+        lassign $result rms thd
+        lappend lines [format "%.2f %.2f" [expr {$rms * 1e3}] $thd]
+    }
+    write_lines [file join $target thd.dat] $lines
+}
+
+# Take the records of every corner side by side, one process a corner.
+proc all_records {out folder} {
+    global corners root
+    set pipes {}
+    foreach corner $corners {
+        lappend pipes $corner [open "|tclsh [file join $root tcl modelcheck.tcl] corner-records $out $folder $corner 2>@1"]
+    }
+    set failed {}
+    foreach {corner pipe} $pipes {
+        while {[gets $pipe line] >= 0} {
+            if {[string match records:* $line]} {
+                puts $line
+            }
+        }
+        if {[catch {close $pipe} message]} {
+            puts $message
+            lappend failed $corner
+        }
+    }
+    if {$failed ne {}} {
+        error "records failed at $failed"
     }
 }
 
@@ -118,10 +143,13 @@ switch -- $mode {
         }
     }
     records {
-        records $out $folder
+        all_records $out $folder
+    }
+    corner-records {
+        records $out $folder [lindex $argv 3]
     }
     default {
-        puts stderr "usage: tclsh tcl/modelcheck.tcl check OUT | records OUT RECORDS"
+        puts stderr "usage: tclsh tcl/modelcheck.tcl check OUT | records RUN RECORDS"
         exit 2
     }
 }

@@ -1,0 +1,68 @@
+# Reading a finished signoff run
+
+package require csv
+
+namespace eval ::run {
+    variable corners {tt_1v80_27C ss_1v62_85C ss_1v62_0C ff_1v98_0C ff_1v62_85C}
+}
+
+# Read a whole file, or fail.
+proc ::run::slurp {path} {
+    if {![file readable $path]} {
+        error "cannot read $path; run make check first"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Records of spec/values.csv, as lists {row where value unit netlist}.
+proc ::run::rows {folder} {
+    set rows {}
+    foreach line [lrange [split [string trim [slurp [file join $folder spec values.csv]]] \n] 1 end] {
+        lappend rows [::csv::split $line]
+    }
+    return $rows
+}
+
+# Values of one row at the locked corners, as corner -> value.
+proc ::run::row_values {rows name} {
+    variable corners
+    set values [dict create]
+    foreach record $rows {
+        lassign $record row where value
+        if {$row eq $name && $where in $corners} {
+            dict set values $where $value
+        }
+    }
+    if {[dict size $values] == 0} {
+        error "the run has no values of row $name"
+    }
+    return $values
+}
+
+# Figures that a bench printed at one corner.
+proc ::run::bench_figures {folder bench corner} {
+    set figures [dict create]
+    foreach line [split [slurp [file join $folder spec $bench $corner command.log]] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Name of the run: its time, the commit that make signoff stamped, its verdict.
+proc ::run::name {folder} {
+    set report [slurp [file join $folder report.json]]
+    if {![regexp {"verdict":\s*"(\w+)"} $report -> verdict]} {
+        error "report.json holds no verdict"
+    }
+    set text "signoff run of [clock format [file mtime [file join $folder report.json]] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
+    set stamp [file join [file dirname $folder] [file tail $folder].commit]
+    if {[file readable $stamp] && [string trim [slurp $stamp]] ne {}} {
+        append text " on commit [string trim [slurp $stamp]]"
+    }
+    append text ", SIGNOFF $verdict"
+}

@@ -115,3 +115,12 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 - **A noise band that missed its edge.** A decade sweep from 100 Hz never lands on 200 kHz. The sweep runs to 250 kHz and the integral stops at 200 kHz.
 - **Sampled THD of -35 dB at ss_1v62_0C.** The first ADC model in the `sampled` bench used a standard-threshold transmission gate of 2 and 4 um, whose on-resistance at mid-supply, 1.62 V and 0 C is large and signal dependent, so the samples did not settle. This was the bench's ADC, not the IP. The model now uses a low-threshold gate of 10 and 20 um (-62.4 dB at ss_1v62_0C), and the README states what the ADC's switch must do.
 - **No bank device found on the schematic.** Once tobiq_integrator was listed for its layout, signoff's schematic netlist (`signoff sim --schematic`) held the integrator with its XBANK instance, and the overload bench, which took any integrator in the netlist for the flat extracted one, found no device and stopped. The bench now reads the bank hierarchically wherever the integrator instantiates tobiq_capbank, and reads 351.09 mV on the schematic and 336.68 mV extracted at tt_1v80_27C (overload bench).
+
+## Model (model/)
+
+- **Model diverged at once.** The first integrator charged its bank with the wrong sign (the voltage across it was taken from OUT to VG), so the outer loop turned positive and the states ran to 1e91 V. The bank's voltage is now taken from VG to OUT, and the test `model-ideal-biquad` checks f0, Q and gain of a model with fast OTAs against 1/(2 pi R C), Rq/R and Rq/R1.
+- **No noise plot named noise1.** In the model bench's block deck ngspice named the noise spectrum noise2, after two AC plots, so the OTA's input noise was never written. The noise analysis now runs first in that deck.
+- **A model run of 65 s.** At a 10 ns step with a normal draw for every noise source, the model bench's Icarus runs took 64.6 s at tt_1v80_27C. A 25 ns step, a uniform draw of unit variance and a noise record of 4 ms bring them to 8.8 s (model bench, tt_1v80_27C).
+- **Trim records stopped at the ends of the range.** The model's response was taken from 10 to 40 kHz, which holds the half-power points only near the trimmed f0, so the sweep of every trim step failed at n = 0. The response now runs from 5 to 80 kHz, and a step that fails is written into the record.
+- **Model THD of -58 dB at 200 mV rms.** A tanh output limit bends from the first millivolt, so at tt_1v80_27C the model gave -58.1 dB at 200 mV rms against -86.1 dB on the transistors. The limit is now linear within 0.01% up to 30% of the way to a rail, and the model gives -88.1 dB there (model fitted by `make model-check` at tt_1v80_27C, THD record).
+- **THD records outside their run.** The first THD record asked for 10 periods from 0.5 ms of a record that ends 0.5 us short of 1 ms, so every amplitude failed and was written as a failure. The window now starts at 0.45 ms.
