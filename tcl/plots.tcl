@@ -47,28 +47,26 @@ proc ::plots::vector {path plot name} {
     return $values
 }
 
-# Gain from IN to OUT in dB
-proc ::plots::response {path} {
+# Ratio of two vectors of an AC raw file in dB, against frequency
+proc ::plots::ratio_db {path numerator denominator} {
     set plot [raw_plot $path]
     set freqs [::spice::real [vector $path $plot frequency]]
-    set out [vector $path $plot v(out)]
-    set in [vector $path $plot v(in)]
-    if {[catch {lmap f $freqs gain [::spice::magnitude $out $in] {list $f [::measure::db $gain]}} rows]} {
+    set top [vector $path $plot $numerator]
+    set bottom [vector $path $plot $denominator]
+    if {[catch {lmap f $freqs ratio [::spice::magnitude $top $bottom] {list $f [::measure::db $ratio]}} rows]} {
         error "$path: $rows"
     }
     return $rows
 }
 
+# Gain from IN to OUT in dB
+proc ::plots::response {path} {
+    ratio_db $path v(out) v(in)
+}
+
 # Rejection from VDD to OUT in dB
 proc ::plots::rejection {path} {
-    set plot [raw_plot $path]
-    set freqs [::spice::real [vector $path $plot frequency]]
-    set vdd [vector $path $plot v(vdd)]
-    set out [vector $path $plot v(out)]
-    if {[catch {lmap f $freqs ratio [::spice::magnitude $vdd $out] {list $f [::measure::db $ratio]}} rows]} {
-        error "$path: $rows"
-    }
-    return $rows
+    ratio_db $path v(vdd) v(out)
 }
 
 # Output noise density in nV/sqrt(Hz)
