@@ -269,14 +269,15 @@ transistors. Each case below was found in those runs.
      - Each OTA is a one-pole fit through its gain at 10 Hz and at 20 kHz
        under about A1's load, and the post-filter drives the 5 pF load in
        the model, so both effects are modelled.
-     - Row ``model_f0`` (worst 0.72% at ss_1v62_85C in ``make
-       model-check``).
+     - Row ``model_f0`` (worst 0.69% at ss_1v62_85C in ``signoff run`` on
+       commit 393b5dd).
    * - M3
      - An explicit solver step too long for the OTA loops makes the model
        diverge, and a step too short makes a run take minutes.
      - minor
-     - A 25 ns step keeps 2 pi GBW STEP under 1 for the fastest fitted OTA
-       (6.2 MHz), and the noise record is 4 ms.
+     - A 25 ns step keeps 2 pi GBW STEP at 1.3 for the fastest fitted OTA
+       (8.4 MHz at ff_1v98_0C), under the limit of 2, and the noise record
+       is 4 ms.
      - Test ``model-ideal-biquad``; the model bench prints ``run_s``.
    * - M4
      - The model's output is meaningless while the supply is below its

@@ -6,7 +6,7 @@ package tobiq_pkg;
 
   // solver step, in ns and in s
   // Explicit Euler stays stable while 2 pi GBW STEP is under 2. At 25 ns and
-  // the fastest fitted GBW (about 6 MHz) it is under 1.
+  // the fastest fitted GBW (8.4 MHz at ff_1v98_0C) it is 1.3.
   localparam real STEP_NS = 25.0;
   localparam real STEP = 25.0e-9;
   localparam real BOLTZMANN = 1.380649e-23;
