@@ -1,6 +1,8 @@
 # Tobiq datasheet from the last signoff run and the model
 
-source [file join [file dirname [info script]] run.tcl]
+foreach library {measure spectrum run} {
+    source [file join [file dirname [info script]] $library.tcl]
+}
 
 lassign $argv folder fitted records target
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -12,19 +14,6 @@ proc spread {name pattern} {
     set all [dict values $values]
     set typical [expr {[dict exists $values tt_1v80_27C] ? [format $pattern [dict get $values tt_1v80_27C]] : ""}]
     list [format $pattern [tcl::mathfunc::min {*}$all]] $typical [format $pattern [tcl::mathfunc::max {*}$all]]
-}
-
-# Records of the model, as lists of columns.
-proc record {path} {
-    set columns {}
-    foreach line [split [::run::slurp $path] \n] {
-        set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "#"} {
-            continue
-        }
-        lappend columns [regexp -all -inline {\S+} $line]
-    }
-    return $columns
 }
 
 set rows [::run::rows $folder]
@@ -41,8 +30,8 @@ foreach corner $corners {
     set largest 0.0
     set previous {}
     set first {}
-    foreach pair [record [file join $records $corner trim.dat]] {
-        lassign $pair n f0
+    lassign [::spectrum::read_columns [file join $records $corner trim.dat] 2] numbers frequencies
+    foreach n $numbers f0 $frequencies {
         if {$previous ne {}} {
             set largest [expr {max($largest, ($previous - $f0) / $previous * 100.0)}]
         } else {

@@ -1,7 +1,7 @@
 # Datasheet plots
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {rawfile measure spice config} {
+foreach library {rawfile measure spice config run} {
     source [file join $root tcl $library.tcl]
 }
 
@@ -10,21 +10,10 @@ namespace eval ::plots {
     variable noise_corner ss_1v62_85C
 }
 
-# Read a whole file
-proc ::plots::slurp {path} {
-    if {![file isfile $path]} {
-        error "$path does not exist"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Find the trim step that the trim search left in a bench's log
 proc ::plots::trim_step {folder} {
     set log [file join $folder command.log]
-    if {![regexp -line {^trim_n\s*=\s*(\d+)\s*$} [slurp $log] -> step]} {
+    if {![regexp -line {^trim_n\s*=\s*(\d+)\s*$} [::run::slurp $log] -> step]} {
         error "$log has no line 'trim_n = N'"
     }
     return $step
@@ -81,7 +70,7 @@ proc ::plots::noise {path} {
 proc ::plots::table {path count} {
     set rows {}
     set number 0
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [::run::slurp $path] \n] {
         incr number
         set line [string trim $line]
         if {$line eq {} || [string index $line 0] eq "#"} {

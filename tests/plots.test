@@ -25,13 +25,41 @@ proc read_case {path} {
     return $text
 }
 
+# Write a tiny ASCII AC raw file with known ratios.
+set ac_raw [write_case plots_ac.raw {Title: * tiny AC sweep for the plot tests
+Plotname: AC Analysis
+Flags: complex
+No. Variables: 4
+No. Points: 3
+Variables:
+	0	frequency	frequency grid=3
+	1	v(out)	voltage
+	2	v(in)	voltage
+	3	v(vdd)	voltage
+Values:
+ 0	1.000000e+03,0.000000e+00
+	1.000000e+00,0.000000e+00
+	1.000000e-01,0.000000e+00
+	1.000000e+03,0.000000e+00
+
+ 1	2.000000e+04,0.000000e+00
+	0.000000e+00,5.000000e-01
+	1.000000e+00,0.000000e+00
+	0.000000e+00,-5.000000e+01
+
+ 2	4.000000e+05,0.000000e+00
+	3.000000e-03,4.000000e-03
+	1.000000e+00,0.000000e+00
+	1.000000e+00,0.000000e+00
+}]
+
 test plots-response-db {the response data holds the gain from IN to OUT in dB} -body {
-    set rows [::plots::response [file join $root tests cases plots_ac.raw]]
+    set rows [::plots::response $ac_raw]
     read_case [::plots::write_data [file join $plot_cases response.dat] $rows]
 } -result "1000 20\n20000 -6.0206\n400000 -46.0206\n"
 
 test plots-rejection-db {the rejection data holds VDD over OUT in dB} -body {
-    set rows [::plots::rejection [file join $root tests cases plots_ac.raw]]
+    set rows [::plots::rejection $ac_raw]
     read_case [::plots::write_data [file join $plot_cases psrr.dat] $rows]
 } -result "1000 60\n20000 40\n400000 46.0206\n"
 
@@ -48,7 +76,7 @@ test plots-missing-step {a log without the trim step is an error} -body {
 } -returnCodes error -match glob -result {*command.log has no line 'trim_n = N'}
 
 test plots-missing-vector {a raw file without the noise spectrum is an error} -body {
-    ::plots::noise [file join $root tests cases plots_ac.raw]
+    ::plots::noise $ac_raw
 } -returnCodes error -match glob -result {*plots_ac.raw: no plot matches*}
 
 test plots-garbled-trim {a garbled line in trim.dat is an error naming the line} -body {
