@@ -12,5 +12,5 @@ VPWR vdd vdd_ip 0
 VREF vref 0 PWL(0 0 {ramp_time} {vdd/2})
 RMID vref vmid 10k
 RSRC vref in 1k
-XDUT vdd_ip 0 vmid in out vdd vdd vdd 0 0 vdd vdd 0 tobiq
+XDUT vdd_ip 0 vmid in out vdd vdd vdd 0 0 vdd vdd 0 vdd tobiq
 CADC out 0 5p

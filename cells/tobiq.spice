@@ -1,8 +1,8 @@
 * Tobiq bandpass biquad
-.subckt tobiq VDD VSS VMID IN OUT TA0 TA1 TA2 TA3 TB0 TB1 TB2 TB3
+.subckt tobiq VDD VSS VMID IN OUT TA0 TA1 TA2 TA3 TB0 TB1 TB2 TB3 EN
 
 * current reference
-XBIAS VDD VSS IBA IBB IBC tobiq_bias
+XBIAS VDD VSS EN ENB IBA IBB IBC tobiq_bias
 
 * lossy integrator A1
 XR1 IN VG1 VSS sky130_fd_pr__res_high_po w=0.69 l=2068.8 $ R1 = 0.983 Rq, gain of 0 dB at f0 with the post-filter loss made up

@@ -1,5 +1,9 @@
 * Tobiq bias reference
-.subckt tobiq_bias VDD VSS IBA IBB IBC
+.subckt tobiq_bias VDD VSS EN ENB IBA IBB IBC
+
+* enable inverter
+XEN1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, long L for low leakage
+XEN2 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PMOS mirror
 * The mirror is lvt to leave the cascode its headroom. A pfet_01v8 mirror needs 1.27 V

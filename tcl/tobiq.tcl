@@ -95,8 +95,9 @@ proc ::tobiq::code_nodes {n} {
 # half of each period and holding the sample for the second half. The
 # integrator outputs start from mid-supply, because at ss, 0 C with res and
 # cap low the operating point is found no other way. A bench may give the
-# trim pins' nodes in place of those of step n.
-proc ::tobiq::fixture {n supply signal {load static} {codes {}}} {
+# trim pins' nodes in place of those of step n, and EN's node, which is high
+# on the bench's supply otherwise.
+proc ::tobiq::fixture {n supply signal {load static} {codes {}} {enable vdd}} {
     if {$codes eq {}} {
         set codes [code_nodes $n]
     }
@@ -110,7 +111,7 @@ proc ::tobiq::fixture {n supply signal {load static} {codes {}}} {
         "RMID vref vmid 10k" \
         $signal \
         "RSRC sig in 1k" \
-        "XDUT vdd_ip 0 vmid in out $codes tobiq" \
+        "XDUT vdd_ip 0 vmid in out $codes $enable tobiq" \
         ".nodeset v(xdut.bp)={vdd/2} v(xdut.lp)={vdd/2} v(xdut.inv)={vdd/2}"
     if {$load eq "static"} {
         lappend lines "CADC out 0 5p"
