@@ -6,8 +6,10 @@ DRAWN := signoff/tobiq_a1.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF := signoff
+JOBS ?= $(shell nproc)
+RUN := build/signoff/tobiq
 
-.PHONY: all corner sim trim test check signoff results budget layout lvs pex plot model-check records datasheet crossings
+.PHONY: all corner have-run sim trim test check signoff results budget layout lvs pex plot model-check records datasheet crossings
 
 all: check
 
@@ -16,17 +18,24 @@ all: check
 corner:
 	@tclsh tcl/config.tcl corners $(CONFIG) $(CORNER)
 
-# Run every bench of the configuration once at one corner, without mismatch samples.
-sim: corner
-	@failed=""; \
-	for bench in $$(tclsh tcl/config.tcl benches $(CONFIG)); do \
-		echo "== $$bench at $(CORNER)"; \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || failed="$$failed $$bench"; \
-	done; \
-	if [ -n "$$failed" ]; then echo "make sim: failed or missed at $(CORNER):$$failed" >&2; exit 1; fi
+# Run every bench of the configuration once at one corner, without mismatch
+# samples, up to JOBS benches side by side. Each bench's output is printed
+# whole when it ends.
+sim: corner layout
+	@rm -rf build/sim/$(CORNER)
+	@mkdir -p build/sim/$(CORNER)
+	@echo "== make sim: $$(tclsh tcl/config.tcl benches $(CONFIG) | wc -l) benches at $(CORNER), $(JOBS) at a time"
+	@tclsh tcl/config.tcl benches $(CONFIG) | xargs -P $(JOBS) -I BENCH sh -c \
+		'log=build/sim/$(CORNER)/BENCH.log; \
+		if $(SIGNOFF) sim $(CONFIG) BENCH --corner $(CORNER) --samples 0 >$$log 2>&1; then result=passed; \
+		else result=failed; touch build/sim/$(CORNER)/BENCH.failed; fi; \
+		{ echo "== BENCH at $(CORNER): $$result"; cat $$log; } | flock build/sim/$(CORNER) cat'
+	@failed=$$(cd build/sim/$(CORNER) && ls *.failed 2>/dev/null | sed 's/\.failed$$//' | paste -sd' '); \
+	if [ -n "$$failed" ]; then echo "make sim: failed or missed at $(CORNER): $$failed" >&2; exit 1; fi; \
+	echo "make sim: every bench passed at $(CORNER)"
 
 # Run the production trim search and print the step, the codes and f0.
-trim: corner
+trim: corner layout
 	@$(SIGNOFF) sim $(CONFIG) ac --corner $(CORNER) --samples 0
 
 test:
@@ -47,12 +56,16 @@ signoff:
 model-check:
 	tclsh tcl/modelcheck.tcl check build/model-check
 
+# Stop with one line when there is no signoff run to read.
+have-run:
+	@test -f $(RUN)/report.json || { echo "make: no signoff run in $(RUN); run make check first" >&2; exit 1; }
+
 # Records too long for CI, on the model fitted in the last signoff run.
-records:
+records: have-run
 	tclsh tcl/modelcheck.tcl records build/signoff/tobiq build/records
 
 # Print the error budget against the last signoff run.
-budget:
+budget: have-run
 	@tclsh tcl/budget.tcl build/signoff/tobiq
 
 # Write the datasheet and its plots from the last signoff run and the records.
@@ -62,7 +75,7 @@ datasheet: records
 	tclsh tcl/results.tcl build/signoff/tobiq $(CONFIG) doc/datasheet.md
 
 # Copy the figures of the last signoff run into the README's results table.
-results:
+results: have-run
 	tclsh tcl/results.tcl build/signoff/tobiq $(CONFIG) README.md
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI.

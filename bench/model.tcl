@@ -68,8 +68,8 @@ proc point {plot vector} {
     set high [expr {$vdd / 2 + 0.05}]
     set lines [list \
         "VSUP vdd 0 {vdd}" "VMID vmid 0 {vdd/2}" \
-        "XBIAS vdd 0 iba ibb ibc tobiq_bias" \
-        "XBIAS2 vdd 0 ibd vdd vdd tobiq_bias" \
+        "XBIAS vdd 0 vdd enb iba ibb ibc tobiq_bias" \
+        "XBIAS2 vdd 0 vdd enb2 ibd vdd vdd tobiq_bias" \
         "XLOW vg0 ota0 fb0 vmid 0 0 0 0 iba vdd 0 tobiq_integrator" \
         "VVG0 vg0 vmid 0" "VFB0 fb0 vmid DC 0 AC 1" \
         "XHIGH vg15 ota15 fb15 vmid vdd vdd vdd vdd ibb vdd 0 tobiq_integrator" \

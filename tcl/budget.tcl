@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] run.tcl]
 
 lassign $argv folder
+::run::require budget $folder
 set corners $::run::corners
 
 # Worst value by a key function, as {corner value}.

@@ -5,6 +5,7 @@ foreach library {measure spectrum run} {
 }
 
 lassign $argv folder fitted records target
+::run::require datasheet $folder
 set root [file dirname [file dirname [file normalize [info script]]]]
 set corners $::run::corners
 

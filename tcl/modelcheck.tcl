@@ -1,7 +1,7 @@
 # Tobiq model fits and records at every corner
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {measure trim spectrum model} {
+foreach library {measure trim spectrum model run} {
     source [file join $root tcl $library.tcl]
 }
 set config signoff/tobiq.toml
@@ -143,6 +143,7 @@ switch -- $mode {
         }
     }
     records {
+        ::run::require records $out
         all_records $out $folder
     }
     corner-records {

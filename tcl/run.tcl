@@ -17,6 +17,16 @@ proc ::run::slurp {path} {
     return $text
 }
 
+# Stop a command with one line when the folder holds no finished run.
+proc ::run::require {command folder} {
+    foreach file {report.json spec/values.csv} {
+        if {![file readable [file join $folder $file]]} {
+            puts stderr "$command: no signoff run in $folder ($file is missing); run make check first"
+            exit 1
+        }
+    }
+}
+
 # Records of spec/values.csv, as lists {row where value unit netlist}.
 proc ::run::rows {folder} {
     set rows {}

@@ -49,3 +49,44 @@ foreach {name target corner} {
         file delete $marker
     } -result {1 1 0 1}
 }
+
+# Copy the project's sources, without build/, into a fresh folder and return it.
+proc fresh_tree {name} {
+    set tree [file join [::tcltest::temporaryDirectory] $name]
+    file delete -force $tree
+    file mkdir $tree
+    foreach item {Makefile cells bench tcl layout model signoff tests} {
+        file copy [file join $::root $item] $tree
+    }
+    return $tree
+}
+
+test make-sim-fresh-tree "make sim draws the layout first in a tree without build/layout" -setup {
+    set tree [fresh_tree sim-tree]
+} -body {
+    set status [catch {exec make -C $tree --no-print-directory sim CORNER=tt_1v80_27C \
+        CONFIG=tests/cases/config_sim.toml 2>@1} output]
+    set drawn [string first "== drawing tobiq_integrator" $output]
+    set ran [string first "== power at tt_1v80_27C: passed" $output]
+    list $status [expr {$drawn >= 0 && $ran > $drawn}] [string match "*every bench passed*" $output]
+} -cleanup {
+    file delete -force $tree
+} -result {0 1 1}
+
+# Commands that read a run stop with one line, not a stack trace, without one.
+foreach target {budget records datasheet results} {
+    test make-$target-without-run "make $target without a signoff run prints one line" -setup {
+        set tree [fresh_tree $target-tree]
+    } -body {
+        set status [catch {exec make -C $tree --no-print-directory $target 2>@1} output]
+        list [expr {$status != 0}] [string match "*no signoff run in build/signoff/tobiq*" $output] \
+            [string match "*while executing*" $output]
+    } -cleanup {
+        file delete -force $tree
+    } -result {1 1 0}
+}
+
+test budget-without-run "the budget script itself stops with one line without a run" -body {
+    set status [catch {exec tclsh [file join $root tcl budget.tcl] [file join [::tcltest::temporaryDirectory] no-run] 2>@1} output]
+    list $status [string match "budget: no signoff run*" $output] [string match "*while executing*" $output]
+} -result {1 1 0}
