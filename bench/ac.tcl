@@ -2,10 +2,21 @@
 
 source [file join [file dirname [info script]] .. tcl tobiq.tcl]
 
+# Largest VMID source impedance up to 100 kHz that the datasheet allows
+set vmid_limit 20k
+
 ::tobiq::main {
     set result [::tobiq::trim]
     set figures [dict get $result figures]
     ::tobiq::figure f0_khz [expr {[dict get $figures f0] / 1e3}]
     ::tobiq::figure q [dict get $figures q]
     ::tobiq::figure gain_db [dict get $figures gain_db]
+
+    # Repeat at the same step with VMID behind the weakest source allowed,
+    # because the off plates' hold returns the banks' current into VMID.
+    set ::tobiq::vmid_source $vmid_limit
+    puts "ac: VMID through $vmid_limit at trim step [dict get $result n]"
+    set loaded [::tobiq::ac_figures [dict get $result n]]
+    ::tobiq::figure gain_vmid_db [dict get $loaded gain_db]
+    ::tobiq::figure f0_vmid_khz [expr {[dict get $loaded f0] / 1e3}]
 }

@@ -4,6 +4,7 @@ namespace eval ::tobiq {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable target 20e3
     variable cache [dict create]
+    variable vmid_source 10k
 }
 
 foreach library {rawfile measure trim spice} {
@@ -88,7 +89,8 @@ proc ::tobiq::code_nodes {n} {
 }
 
 # The fixture around the IP. The supply is steady (dc) or ramps from 0 V in
-# 10 us (ramp). VMID comes from a VDD/2 source through 10k, IN through 1k, and
+# 10 us (ramp). VMID comes from a VDD/2 source through vmid_source (10k, the
+# chip's mid-supply buffer), IN through 1k, and
 # OUT carries the ADC's 5 pF. VPWR senses the IP's own supply current. The
 # signal is the source text between vref and sig. A sampled load connects the
 # 5 pF through the ADC's transmission gate at 400 kS/s, tracking for the first
@@ -108,7 +110,7 @@ proc ::tobiq::fixture {n supply signal {load static} {codes {}} {enable vdd}} {
     }
     lappend lines \
         "VPWR vdd vdd_ip 0" \
-        "RMID vref vmid 10k" \
+        "RMID vref vmid $::tobiq::vmid_source" \
         $signal \
         "RSRC sig in 1k" \
         "XDUT vdd_ip 0 vmid in out $codes $enable tobiq" \
@@ -145,11 +147,15 @@ proc ::tobiq::full_scale_input {result} {
 # Run an AC sweep at step n and measure the bandpass at OUT against IN.
 proc ::tobiq::ac_figures {n {extra {}}} {
     variable cache
-    set key [list $n $extra]
+    variable vmid_source
+    set key [list $n $extra $vmid_source]
     if {[dict exists $cache $key]} {
         return [dict get $cache $key]
     }
     set name ac_n$n[string map {" " _ = _} $extra]
+    if {$vmid_source ne "10k"} {
+        append name _vmid$vmid_source
+    }
     run_deck $name "Tobiq AC response at trim step $n" \
         [join [list [fixture $n dc "VSIG sig vref DC 0 AC 1"] $extra] \n] \
         [list "ac dec 200 2k 200k" "write $name.raw v(out) v(in)"] [list $name.raw]
