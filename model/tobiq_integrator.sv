@@ -14,6 +14,7 @@ module tobiq_integrator import tobiq_pkg::*; #(
 ) (
   input  logic       tick,
   input  logic       noisy,
+  input  logic       en,
   input  real        vdd,
   input  real        vss,
   input  real        vmid,
@@ -35,12 +36,13 @@ module tobiq_integrator import tobiq_pkg::*; #(
   always @* capacitance = C0 + code * CU;
 
   // Charge the bank, from VG to OUT, with every current that reaches VG.
-  always @(posedge tick) across <= across + STEP * iin / capacitance;
+  // Powered down, the loop is released at rest.
+  always @(posedge tick) across <= en ? across + STEP * iin / capacitance : 0.0;
 
   always @* vg = out + across;
 
   tobiq_ota #(.GAIN(OTA_GAIN), .POLE_HZ(OTA_POLE_HZ), .NOISE(OTA_NOISE),
               .LOW(OTA_LOW), .HIGH(OTA_HIGH), .SEED(SEED))
-    ota (.tick, .noisy, .vdd, .vss, .inp(vmid), .inn(vg), .out);
+    ota (.tick, .noisy, .en, .vdd, .vss, .inp(vmid), .inn(vg), .out);
 
 endmodule

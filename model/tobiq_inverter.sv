@@ -15,6 +15,7 @@ module tobiq_inverter import tobiq_pkg::*; #(
 ) (
   input  logic tick,
   input  logic noisy,
+  input  logic en,
   input  real  vdd,
   input  real  vss,
   input  real  vmid,
@@ -38,13 +39,13 @@ module tobiq_inverter import tobiq_pkg::*; #(
   always @(posedge tick) begin
     if (noisy) sample = `unit_noise(seed);
     noise <= noisy ? SIGMA * sample : 0.0;
-    deviation <= deviation + STEP * (noise - 2.0 * deviation / R3) / (2.0 * C3);
+    deviation <= en ? deviation + STEP * (noise - 2.0 * deviation / R3) / (2.0 * C3) : 0.0;
   end
 
   always @* vg = 0.5 * (in + out) + deviation;
 
   tobiq_ota #(.GAIN(OTA_GAIN), .POLE_HZ(OTA_POLE_HZ), .NOISE(OTA_NOISE),
               .LOW(OTA_LOW), .HIGH(OTA_HIGH), .SEED(SEED + 1))
-    ota (.tick, .noisy, .vdd, .vss, .inp(vmid), .inn(vg), .out);
+    ota (.tick, .noisy, .en, .vdd, .vss, .inp(vmid), .inn(vg), .out);
 
 endmodule

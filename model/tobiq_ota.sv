@@ -12,6 +12,7 @@ module tobiq_ota import tobiq_pkg::*; #(
 ) (
   input  logic tick,
   input  logic noisy,
+  input  logic en,
   input  real  vdd,
   input  real  vss,
   input  real  inp,
@@ -31,10 +32,12 @@ module tobiq_ota import tobiq_pkg::*; #(
     noise = 0.0;
   end
 
-  // Start at mid-supply, then follow one pole.
+  // Start at mid-supply, then follow one pole. Powered down, the output is
+  // held at the non-inverting input, which is VMID in every use.
   always @(posedge tick) begin
     started <= 1'b1;
     if (!started) state <= 0.5 * (vdd + vss);
+    else if (!en) state <= inp;
     else state <= state + STEP * 6.283185307179586 * POLE_HZ
                   * (GAIN * (inp - inn + noise) - (state - 0.5 * (vdd + vss)));
     if (noisy) sample = `unit_noise(seed);
@@ -49,7 +52,7 @@ module tobiq_ota import tobiq_pkg::*; #(
     bottom = vss + LOW;
     middle = 0.5 * (top + bottom);
     half = 0.5 * (top - bottom);
-    out = middle + half * limit((state - middle) / half);
+    out = en ? middle + half * limit((state - middle) / half) : inp;
   end
 
   function automatic real limit(real x);

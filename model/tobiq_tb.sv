@@ -13,17 +13,19 @@ module tobiq_tb;
 
   real vdd, vss, vmid, vin, vout;
   logic [3:0] ta, tb;
-  logic valid;
+  logic en, valid;
 
   string mode, path;
   integer samples, code_a, code_b, file, step, index;
-  real amplitude, frequency, in_sum, out_sum, baseline, started_at;
+  real amplitude, frequency, in_sum, out_sum, baseline, started_at, offset, held;
+  logic valid_low;
 
   tobiq #(.R1(P_R1), .RQ(P_RQ), .R2(P_R2), .R4(P_R4), .R3(P_R3), .C3(P_C3),
           .C0(P_C0), .CU(P_CU), .RPF(P_RPF), .CPF(P_CPF),
           .OTA_GAIN(P_OTA_GAIN), .OTA_POLE_HZ(P_OTA_POLE_HZ), .OTA_NOISE(P_OTA_NOISE),
           .OTA_LOW(P_OTA_LOW), .OTA_HIGH(P_OTA_HIGH), .KELVIN(P_KELVIN))
-    dut (.VDD(vdd), .VSS(vss), .VMID(vmid), .IN(vin), .OUT(vout), .TA(ta), .TB(tb), .OUT_VALID(valid));
+    dut (.VDD(vdd), .VSS(vss), .VMID(vmid), .IN(vin), .OUT(vout), .TA(ta), .TB(tb), .EN(en),
+        .OUT_VALID(valid));
 
   // Wait one solver step, sampling just after the model's update.
   task automatic next_step;
@@ -32,7 +34,7 @@ module tobiq_tb;
   endtask
 
   initial begin
-    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tobiq_tb: give +mode=impulse, noise, tone or supply");
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "tobiq_tb: give +mode=impulse, noise, tone, supply or enable");
     if (!$value$plusargs("out=%s", path)) path = "model.dat";
     if (!$value$plusargs("samples=%d", samples)) samples = 2000;
     if (!$value$plusargs("ta=%d", code_a)) $fatal(1, "tobiq_tb: give +ta");
@@ -41,6 +43,7 @@ module tobiq_tb;
     if (!$value$plusargs("frequency=%f", frequency)) frequency = 20e3;
     ta = code_a;
     tb = code_b;
+    en = 1'b1;
     vss = 0.0;
     vdd = P_VDD;
     vmid = 0.5 * vdd;
@@ -57,6 +60,25 @@ module tobiq_tb;
         if (valid !== (vdd >= 1.62)) $fatal(1, "model: OUT_VALID is %b at VDD %.4f V", valid, vdd);
       end
       $display("model: OUT_VALID followed VDD over the ramp to %.3f V", vdd);
+      $finish;
+    end
+
+    // Run a full-scale tone with 50 mV of offset, power down, and wake up.
+    if (mode == "enable") begin
+      offset = 50e-3;
+      held = 0.0;
+      valid_low = 1'b1;
+      for (step = 0; step < 60000; step++) begin
+        en = (step < 20000 || step >= 40000);
+        vin = vmid + offset + amplitude * $sin(6.283185307179586 * frequency * $realtime * 1e-9);
+        next_step();
+        if (!en && valid !== 1'b0) valid_low = 1'b0;
+        if (step >= 24000 && step < 40000 && (vout - vmid > held || vmid - vout > held))
+          held = vout > vmid ? vout - vmid : vmid - vout;
+      end
+      $display("model: held = %.6e", held);
+      $display("model: valid_low = %0d", valid_low);
+      $display("model: valid_after_wake = %0d", valid);
       $finish;
     end
 

@@ -36,3 +36,13 @@ test model-supply-flag {OUT_VALID is asserted only while VDD is at or above 1.62
 test model-missing-parameter {a parameter that no block simulation gave fails} -body {
     model_case missing C0
 } -returnCodes error -match glob -result {*C0 is missing*}
+
+test model-enable {with EN low OUT sits at VMID under a full-scale tone with 50 mV of offset, and OUT_VALID is low until the wake-up time has passed} -body {
+    # EN falls at 0.5 ms, rises at 1 ms and the run ends at 1.5 ms. OUT is
+    # read from 0.1 ms after EN falls, once the post-filter has settled.
+    set output [::model::run [model_case enable] mode=enable ta=6 tb=6 amplitude=0.28]
+    regexp {held = (\S+)} $output -> held
+    regexp {valid_low = (\d)} $output -> low
+    regexp {valid_after_wake = (\d)} $output -> woken
+    list [expr {$held < 1e-3}] $low $woken
+} -result {1 1 1}
