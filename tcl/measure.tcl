@@ -304,6 +304,40 @@ proc ::measure::thd {times values frequency start periods {count 7}} {
     dict create thd_db [expr {10.0 * log10($power) - [db $fundamental]}] fundamental $fundamental
 }
 
+# Time from start until a tone's amplitude, taken by the DFT over one period
+# in windows every step seconds, stays within a relative tolerance of a
+# reference amplitude up to stop. The time runs to the end of the first window
+# of that final run. A run that never settles is an error.
+proc ::measure::settling {times values frequency start stop reference tolerance step} {
+    if {$reference <= 0 || $tolerance <= 0 || $step <= 0} {
+        error "settling needs a positive reference, tolerance and step"
+    }
+    set period [expr {1.0 / $frequency}]
+    set settled {}
+    for {set k 0} {$start + $k * $step + $period <= $stop * (1 + 1e-12)} {incr k} {
+        set begin [expr {$start + $k * $step}]
+        set amplitude [tone $times $values $frequency $frequency $begin 1]
+        if {abs($amplitude - $reference) > $tolerance * $reference} {
+            set settled {}
+        } elseif {$settled eq {}} {
+            set settled [expr {$begin + $period - $start}]
+        }
+    }
+    if {$k == 0} {
+        error "no whole period between $start and $stop s"
+    }
+    if {$settled eq {}} {
+        error "the tone had not settled within [expr {$tolerance * 100}]% by $stop s"
+    }
+    return $settled
+}
+
+# Largest magnitude of a waveform over a window, samples and both ends.
+proc ::measure::peak {times values start stop} {
+    lassign [Window $times $values $start $stop] ts vs
+    tcl::mathfunc::max {*}[lmap v $vs {expr {abs($v)}}]
+}
+
 # Mean of a waveform over a window, by the trapezoidal rule.
 proc ::measure::average {times values start stop} {
     lassign [Window $times $values $start $stop] ts vs

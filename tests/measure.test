@@ -189,6 +189,39 @@ test average-known {mean of a ramp over a window} -body {
     near [::measure::average {0 1 2 3 4} {0 10 20 30 40} 1.5 3.5] 25.0 1e-12
 } -result 1
 
+# A 20 kHz tone whose amplitude rises as 1 - exp(-t/tau) from t0, on a DC offset
+proc rising_tone {tau t0 stop} {
+    set times {}
+    set values {}
+    for {set t 0.0; set i 0} {$t <= $stop} {set t [expr {[incr i] * 200e-9}]} {
+        set amplitude [expr {$t < $t0 ? 0.0 : 1.0 - exp(-($t - $t0) / $tau)}]
+        lappend times $t
+        lappend values [expr {0.3 + $amplitude * sin(2 * acos(-1) * 20e3 * $t)}]
+    }
+    list $times $values
+}
+
+test settling-known {a tone rising with tau = 32 us is within 1% after tau ln(100) plus half a period, to the next 5 us window} -body {
+    # the window around t0 + 147.4 us, biased 3.2 us later by its averaging, ends by 180 us
+    lassign [rising_tone 32e-6 100e-6 600e-6] times values
+    near [::measure::settling $times $values 20e3 100e-6 600e-6 1.0 0.01 5e-6] 180e-6 0.03
+} -result 1
+
+test settling-factor-two {twice the time constant is told apart} -body {
+    lassign [rising_tone 64e-6 100e-6 600e-6] times values
+    expr {[::measure::settling $times $values 20e3 100e-6 600e-6 1.0 0.01 5e-6] > 300e-6}
+} -result 1
+
+test settling-never {a tone still rising at the end of the run fails} -body {
+    lassign [rising_tone 200e-6 100e-6 600e-6] times values
+    ::measure::settling $times $values 20e3 100e-6 600e-6 1.0 0.01 5e-6
+} -returnCodes error -match glob -result {*had not settled*}
+
+test peak-known {largest magnitude over a window, a negative sample included} -body {
+    list [::measure::peak {0 1 2 3 4} {0.1 -0.5 0.2 0.4 -0.9} 0.5 3.5] \
+        [::measure::peak {0 1 2 3 4} {0.1 -0.5 0.2 0.4 -0.9} 2.0 3.0]
+} -result {0.5 0.4}
+
 test worst-both-orders {the worst pick is the same in either order} -body {
     set forward [dict create tt 19.9 ss_hot 19.2 ff_cold 20.4 ss_cold 19.6]
     set backward [dict create ss_cold 19.6 ff_cold 20.4 ss_hot 19.2 tt 19.9]
