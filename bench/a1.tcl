@@ -36,7 +36,7 @@ proc a1_fixture {code} {
         "IREF vdd bias_gate 0.5u" \
         "XMREF bias_gate bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
         "XMSINK ib bias_gate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
-        "XA1 vg1 drive bp vmid [join $bits] ib vdd 0 tobiq_integrator" \
+        "XA1 vg1 drive bp vmid [join $bits] ib vdd 0 vdd 0 tobiq_integrator" \
         "VPROBE bp drive DC 0 AC 1" \
         "IPROBE 0 bp DC 0 AC 0"] \n
 }

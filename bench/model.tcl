@@ -70,14 +70,14 @@ proc point {plot vector} {
         "VSUP vdd 0 {vdd}" "VMID vmid 0 {vdd/2}" \
         "XBIAS vdd 0 vdd enb iba ibb ibc tobiq_bias" \
         "XBIAS2 vdd 0 vdd enb2 ibd vdd vdd tobiq_bias" \
-        "XLOW vg0 ota0 fb0 vmid 0 0 0 0 iba vdd 0 tobiq_integrator" \
+        "XLOW vg0 ota0 fb0 vmid 0 0 0 0 iba vdd 0 vdd 0 tobiq_integrator" \
         "VVG0 vg0 vmid 0" "VFB0 fb0 vmid DC 0 AC 1" \
-        "XHIGH vg15 ota15 fb15 vmid vdd vdd vdd vdd ibb vdd 0 tobiq_integrator" \
+        "XHIGH vg15 ota15 fb15 vmid vdd vdd vdd vdd ibb vdd 0 vdd 0 tobiq_integrator" \
         "VVG15 vg15 vmid 0" "VFB15 fb15 vmid DC 0 AC 1" \
-        "XOTA inp inn out ibc vdd 0 tobiq_ota" \
+        "XOTA inp inn out ibc vdd 0 vdd 0 tobiq_ota" \
         "VINP inp 0 DC {vdd/2} AC 1" "LSERVO out inn 1e6" "CSERVO inn 0 1" \
         "RLOAD out vmid 105k" "CLOAD out 0 15p" \
-        "XSWING inq vmid outq ibd vdd 0 tobiq_ota" \
+        "XSWING inq vmid outq ibd vdd 0 vdd 0 tobiq_ota" \
         "VINQ inq 0 DC {vdd/2}" "RLOADQ outq vmid 105k" "CLOADQ outq 0 15p"]
     ::tobiq::run_deck model_blocks "Tobiq bank and OTA for the model" [join $lines \n] \
         [list "noise v(out) vinp dec 20 10k 40k" "setplot noise1" "write model_noise.raw inoise_spectrum" \

@@ -1,7 +1,13 @@
 * Tobiq integrator
-.subckt tobiq_integrator VG OUT FB VMID T0 T1 T2 T3 IB VDD VSS
-XOTA VMID VG OUT IB VDD VSS tobiq_ota
+.subckt tobiq_integrator VG OUT FB VMID T0 T1 T2 T3 IB EN ENB VDD VSS
+XOTA VMID VG OUT IB EN ENB VDD VSS tobiq_ota
 XBANK FB VG VMID T0 T1 T2 T3 IB VDD VSS tobiq_capbank
+
+* bias line bypass
+* Hold IB to VDD above the diode's corner. The load gates' wiring and drain overlaps to OUT, TAIL and VSS
+* otherwise let IB lag VDD at 400 kHz, and the ten output loads put the ripple straight into OUT.
+XCIB1 IB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF each
+XCIB2 IB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 
 .ends tobiq_integrator

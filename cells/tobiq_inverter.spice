@@ -1,6 +1,6 @@
 * Tobiq unity inverter
-.subckt tobiq_inverter IN OUT FB VMID IB VDD VSS
-XOTA VMID VG OUT IB VDD VSS tobiq_ota
+.subckt tobiq_inverter IN OUT FB VMID IB EN ENB VDD VSS
+XOTA VMID VG OUT IB EN ENB VDD VSS tobiq_ota
 
 * matched input and feedback arms
 XRIN IN VG VSS sky130_fd_pr__res_high_po w=0.69 l=555.6 $ R3 = R/2, halves the inverter's noise

@@ -1,5 +1,5 @@
 * Tobiq two-stage Miller OTA
-.subckt tobiq_ota INP INN OUT IB VDD VSS
+.subckt tobiq_ota INP INN OUT IB EN ENB VDD VSS
 
 * bias diode
 XM10 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, 0.5 uA sunk by the bias block
@@ -61,4 +61,11 @@ XR1 STAGE1 COMP VSS sky130_fd_pr__res_high_po w=0.69 l=172.1 $ about 80k
 XC1 COMP OUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ 0.34 pF: A2's loop crosses unity at 1.98 MHz at ss_1v62_0C and 3.34 MHz at ff_1v98_0C (loop bench, schematic)
 * The mirror pole sits near 300 kHz, so GBW is set by gm1/2 and the loop gain at 20 kHz by the full gm1.
 
+* power-down
+* Pull STAGE1 down hard against the pair so that XM5 turns off. Keep it long for low leakage onto STAGE1 with EN high.
+XM30 STAGE1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sinks tens of uA with EN low
+* Hold OUT at INP with lvt devices, because at ss_1v62_0C VDD - VMID is only 0.81 V. The pair gives about 2.7 kOhm
+* at VMID there, so the input tone's 0.34 uA through R1 moves OUT by about 1 mV.
+XM31 OUT ENB INP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4.1 kOhm alone at VMID, ss_1v62_0C
+XM32 OUT EN INP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 18.6 kOhm alone, lifts OUT's hold at ss
 .ends tobiq_ota
