@@ -31,6 +31,8 @@ proc via34 {x y} {
     square via3 $x $y 0.32
 }
 
+device tobiq_integrator_bypass sky130_fd_pr__cap_mim_m3_1 w 28 l 28
+
 load tobiq_integrator -silent
 
 # Place the OTA under the bank's left edge, its INN trunk under the bank's VG bus.
@@ -44,7 +46,7 @@ place tobiq_ota $otaX $otaY
 # OTA ports at its top edge, in its own x
 proc ota {net} {
     global otaX
-    expr {$otaX + [dict get {VDD 1.15 OUT 8.7 IB 15.15 INN 53.5 INP 57.8 VSS 2.15} $net]}
+    expr {$otaX + [dict get {VDD 1.15 OUT 8.7 IB 15.15 INN 53.5 INP 57.8 VSS 2.15 EN 97.5 ENB 98.5} $net]}
 }
 
 # VG: up on metal4 into the bank's VG bus
@@ -88,6 +90,32 @@ wire m3 -61.0 -7.0 -61.0 [expr {$otaY - 1.5}]
 wire m3 -61.0 [expr {$otaY - 1.5}] [ota VSS] [expr {$otaY - 1.5}]
 wire m3 [ota VSS] [expr {$otaY - 1.5}] [ota VSS] [expr {$otaY + 0.4}]
 
+# IB bypass to VDD right of the OTA, its lane on metal2 over a VDD lane on metal1
+puts "tobiq_integrator: placing the IB bypass"
+place tobiq_integrator_bypass 60.0 -30.0
+place tobiq_integrator_bypass 60.0 -62.0
+rect m3 46.0 -48.0 74.0 -44.0
+rect m1 -45.6 -3.1 47.1 -1.9
+via12 -45.0 -2.5
+via23 -45.0 -2.5
+via12 46.5 -2.5
+via23 46.5 -2.5
+wire m3 46.5 -2.5 46.5 -16.0
+via23 -36.0 -2.5
+wire m2 -36.0 -2.5 43.4 -2.5
+via23 43.4 -2.5
+wire m3 43.4 -2.5 43.4 -62.0
+foreach y {-30.0 -62.0} {
+    via34 43.4 $y
+    wire m4 43.4 $y 46.0 $y
+}
+
+# EN and ENB: down to the bottom edge
+foreach net {EN ENB} {
+    set x [ota $net]
+    wire m3 $x $otaY $x [expr {$otaY - 1.5}]
+}
+
 # OUT: a stub on the OTA's output trunk
 set x [ota OUT]
 wire m3 $x $top $x [expr {$top + 2.0}]
@@ -100,6 +128,9 @@ label_port VMID m2 -40.0 -5.2 -39.0 -4.8
 label_port IB m3 -36.2 -5.0 -35.8 -4.0
 label_port VDD m3 -45.2 -5.0 -44.8 -4.0
 label_port VSS m3 -61.2 -40.0 -60.8 -39.0
+foreach net {EN ENB} {
+    label_port $net m3 [expr {[ota $net] - 0.2}] [expr {$otaY - 1.7}] [expr {[ota $net] + 0.2}] [expr {$otaY - 1.3}]
+}
 foreach bit {0 1 2 3} y {40.66 44.66 48.66 52.66} {
     label_port T$bit m1 -60.0 $y -59.6 [expr {$y + 0.275}]
 }

@@ -48,12 +48,16 @@ device tobiq_ota_r3 sky130_fd_pr__res_high_po_0p69 w 0.69 l 37.31 guard 0
 device tobiq_ota_r4 sky130_fd_pr__res_high_po_0p69 w 0.69 l 36.27 guard 0
 device tobiq_ota_r1 sky130_fd_pr__res_high_po_0p69 w 0.69 l 34.42 guard 0
 device tobiq_ota_cc sky130_fd_pr__cap_mim_m3_1 w 13 l 13
+device tobiq_ota_down sky130_fd_pr__nfet_01v8 w 0.42 l 1 topc 1 botc 0 {*}$guard
+device tobiq_ota_hold_n sky130_fd_pr__nfet_01v8_lvt w 4 l 0.15 topc 1 botc 0 {*}$guard
+device tobiq_ota_hold_p sky130_fd_pr__pfet_01v8_lvt w 2 l 0.35 topc 0 botc 1 {*}$guard
 
 load tobiq_ota -silent
 
 # Trunks on metal3, one a net, and the metal4 links between the two halves
 set trunk [dict create VDD 1.15 VSS 2.15 OUT 8.7 TAIL 14.15 IB 15.15 SINK3 20.45 SINK4 23.1 \
-    MIRROR 28.3 STAGE1 30.45 TAIL_R 43.8 MIRROR_R 48.1 STAGE1_R 51.35 INN 53.5 INP 57.8]
+    MIRROR 28.3 STAGE1 30.45 TAIL_R 43.8 MIRROR_R 48.1 STAGE1_R 51.35 INN 53.5 INP 57.8 \
+    EN 97.5 ENB 98.5 VSS_R 99.5]
 set reach [dict create]
 proc drop {net y} {
     global trunk reach
@@ -89,6 +93,15 @@ foreach row $patterns k {0 1 2} {
         } else {
             tap [expr {$xc + 2.145}] [dict get $drainNet $kind] $buses
             via1 $xc $gate
+
+            # Shield the gate from the OUT and TAIL buses with metal1 off the source. IB must see VDD,
+            # not OUT, TAIL or VSS, or it lags VDD at 400 kHz and the loads carry the ripple into OUT.
+            foreach net {OUT TAIL} {
+                if {[dict exists $buses $net]} {
+                    set y [dict get $buses $net]
+                    rect m1 [expr {$xc - 2.2}] [expr {$y - 0.3}] [expr {$xc + 1.8}] [expr {$y + 0.3}]
+                }
+            }
         }
     }
     for {set i 0} {$i <= 7} {incr i} {
@@ -277,6 +290,73 @@ vwire m4 [rx 40] 43.4 50.5 0.4
 hwire m3 80.6 81.7 56.2 0.4
 via3 80.8 56.2
 
+puts "tobiq_ota: placing the power-down devices"
+
+# STAGE1 pull-down XM30 at the end of the STAGE1 link
+place tobiq_ota_down 94.0 3.655
+hwire m4 [expr {[rx 36] + 0.6}] 93.355 3.5 0.4
+via3 93.355 3.5
+via2 93.355 3.5
+via1 93.355 3.5
+square m3 93.355 3.5 0.6
+hwire m2 93.0 93.7 3.5 0.32
+via1 94.645 3.5
+via1 95.215 3.5
+hwire m2 94.5 95.4 3.5 0.32
+vwire m2 95.0 2.47 3.66 0.32
+hwire m2 84.9 99.9 2.63 0.32
+drop VSS_R 2.63
+via1 94.0 3.985
+vwire m2 94.0 3.985 5.66 0.32
+hwire m2 94.0 98.8 5.5 0.32
+drop ENB 5.5
+
+# hold switches XM31 and XM32 above Cc
+place tobiq_ota_hold_n 86.0 68.5
+place tobiq_ota_hold_p 90.5 68.0
+
+# OUT from Cc's bottom plate
+vwire m3 84.0 62.8 67.0 0.4
+via2 84.0 67.0
+hwire m2 83.7 85.78 67.0 0.32
+via1 85.78 67.0
+vwire m3 92.5 62.8 68.18 0.4
+via2 92.5 68.18
+hwire m2 90.82 92.8 68.18 0.32
+via1 90.82 68.18
+
+# INP over the pair's top on metal4
+via3 [dict get $trunk INP] 76.5
+hwire m4 [dict get $trunk INP] 88.0 76.5 0.4
+via3 88.0 76.5
+vwire m3 88.0 69.7 76.5 0.4
+via2 88.0 69.7
+hwire m2 86.22 88.0 69.7 0.32
+via1 86.22 69.7
+hwire m2 88.0 90.18 69.7 0.32
+vwire m2 90.18 68.18 69.7 0.32
+via1 90.18 68.18
+
+# VDD to XM32's well over the top rows on metal4
+via3 [dict get $trunk VDD] 74.3
+hwire m4 [dict get $trunk VDD] 93.5 74.3 0.4
+via3 93.5 74.3
+vwire m3 93.5 69.3 74.3 0.4
+via2 93.5 69.3
+hwire m2 91.39 93.8 69.3 0.32
+via1 91.39 69.3
+
+# gates and XM31's ring
+via1 86.0 70.7
+hwire m2 86.0 98.8 70.7 0.32
+drop ENB 70.7
+via1 90.5 66.86
+hwire m2 90.5 97.8 66.86 0.32
+drop EN 66.86
+via1 86.79 66.2
+hwire m2 86.79 99.8 66.2 0.32
+drop VSS_R 66.2
+
 # links between the halves on metal4
 foreach {net y right} {TAIL 72.0 TAIL_R MIRROR 47.5 MIRROR_R OUT 56.2 {}} {
     set x1 [dict get $trunk $net]
@@ -307,6 +387,11 @@ foreach net {VDD OUT IB INN INP} {
 }
 vwire m3 [dict get $trunk VSS] 0.0 2.63 0.4
 label_port VSS m3 1.95 0.0 2.35 0.4
+foreach net {EN ENB} {
+    set x [dict get $trunk $net]
+    vwire m3 $x 0.0 [tcl::mathfunc::min {*}[dict get $reach $net]] 0.4
+    label_port $net m3 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] 0.4
+}
 
 save $folder/tobiq_ota
 puts "tobiq_ota: wrote $folder/tobiq_ota.mag"
