@@ -1,5 +1,6 @@
 * Tobiq reference start-up from a held zero-current state
 .param ramp_time=10u
+.param en_fall=1
 .include bench/fixture.inc
 .option method=gear
 

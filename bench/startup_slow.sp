@@ -1,5 +1,6 @@
 * Tobiq reference start-up from a slow supply
 .param ramp_time=10m
+.param en_fall=1
 .include bench/fixture.inc
 .option method=gear
 
