@@ -2,8 +2,9 @@
 
 source [file join [file dirname [info script]] .. tcl tobiq.tcl]
 
-# Return {path model} of every transistor under a cell, the trim bank and the
-# drawn dummies (drain and source on one net, so vds is zero) left out.
+# Return {path model} of every transistor under a cell, the trim bank, the
+# drawn dummies (drain and source on one net, so vds is zero) and the
+# power-down switches (gate on EN or ENB, off at the idle point) left out.
 # A flat extracted integrator holds the bank's devices too, and each of them
 # has a terminal on the bank's isolated wells (well, nw, or xbank_well once
 # extraction flattens the names), so those are dropped.
@@ -17,7 +18,7 @@ proc transistors {text cell prefix} {
         set model [lsearch -inline -regexp $words {^sky130_fd_pr__[np]fet}]
         if {$model ne {}} {
             set nets [lrange $words 1 4]
-            if {[lindex $nets 0] eq [lindex $nets 2]} {
+            if {[lindex $nets 0] eq [lindex $nets 2] || [regexp {(^|[/._])enb?$} [lindex $nets 1]]} {
                 continue
             }
             if {[lsearch -regexp $nets {(^|[/._])(well|nw)$}] < 0} {
