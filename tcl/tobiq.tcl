@@ -96,7 +96,11 @@ proc ::tobiq::code_nodes {n} {
 # 5 pF through the ADC's transmission gate at 400 kS/s, tracking for the first
 # half of each period and holding the sample for the second half. The
 # integrator outputs start from mid-supply, because at ss, 0 C with res and
-# cap low the operating point is found no other way. A bench may give the
+# cap low the operating point is found no other way. The reference's gate
+# lines start near their running levels too, because with the power-down
+# switches on them some mismatch samples at ss_1v62_0C found no DC point
+# otherwise. Those samples also need more Newton steps than the default. A
+# bench may give the
 # trim pins' nodes in place of those of step n, and EN's node, which is high
 # on the bench's supply otherwise.
 proc ::tobiq::fixture {n supply signal {load static} {codes {}} {enable vdd}} {
@@ -114,7 +118,9 @@ proc ::tobiq::fixture {n supply signal {load static} {codes {}} {enable vdd}} {
         $signal \
         "RSRC sig in 1k" \
         "XDUT vdd_ip 0 vmid in out $codes $enable tobiq" \
-        ".nodeset v(xdut.bp)={vdd/2} v(xdut.lp)={vdd/2} v(xdut.inv)={vdd/2}"
+        ".nodeset v(xdut.bp)={vdd/2} v(xdut.lp)={vdd/2} v(xdut.inv)={vdd/2}" \
+        ".nodeset v(xdut.xbias.ng)=0.65 v(xdut.xbias.pg)={vdd-0.8}" \
+        ".option itl1=1000 itl2=1000"
     if {$load eq "static"} {
         lappend lines "CADC out 0 5p"
     } elseif {$load eq "sampled"} {

@@ -127,7 +127,7 @@ make datasheet     # doc/datasheet.md and its plots
 
 ## Model
 
-model/ holds a real-number SystemVerilog model of the whole filter, one module a block, with the IP's ports (OUT_VALID is low while VDD is below 1.62 V). Each OTA is a one-pole amplifier with output limits and an input noise source, each integrator a bank of C0 + code Cu against its resistors, A3 a unity inverter, and the post-filter drives the 5 pF load. The `model` bench measures every parameter from block simulations at its corner (the resistors and C3 of the netlist, the post-filter, the drawn integrator's bank at codes 0 and 15, and the extracted OTA), runs the transistors' trim search, and compares the model's f0 with the transistors' at the chosen codes. It also prints the model's output noise and its dynamic range at 200 mV rms. The Icarus runs take 9.7 to 11.9 s a corner (`make model-check`, five corners side by side).
+model/ holds a real-number SystemVerilog model of the whole filter, one module a block, with the IP's ports. OUT_VALID is low while VDD is below 1.62 V, while EN is low, and for 250 us after EN rises. With EN low the model holds every OTA output at VMID and the integrators at rest, so OUT sits at VMID. Each OTA is a one-pole amplifier with output limits and an input noise source, each integrator a bank of C0 + code Cu against its resistors, A3 a unity inverter, and the post-filter drives the 5 pF load. The `model` bench measures every parameter from block simulations at its corner (the resistors and C3 of the netlist, the post-filter, the drawn integrator's bank at codes 0 and 15, and the extracted OTA), runs the transistors' trim search, and compares the model's f0 with the transistors' at the chosen codes. It also prints the model's output noise and its dynamic range at 200 mV rms. The Icarus runs take 9.7 to 11.9 s a corner (`make model-check`, five corners side by side).
 
 ## Layout
 
@@ -148,11 +148,12 @@ The areas are those of `signoff run signoff/tobiq_a1.toml` on commit 72fb6a4, wh
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VMID | input | Mid-supply reference, VDD/2, from the chip's buffer. Only gates and resistors load it. |
+| VMID | input | Mid-supply reference, VDD/2, from the chip's buffer of 20 kOhm or less. Gates, resistors and, with EN low, the OTAs' output holds load it. |
 | IN | input | Signal, DC at VMID. The input resistance is R1, about 1 MOhm. |
 | OUT | output | Post-filter output into the ADC's 5 pF sampling capacitor |
-| TA[3:0] | input | A1's bank code, static, VDD and VSS levels |
-| TB[3:0] | input | A2's bank code, static, VDD and VSS levels |
+| TA[3:0] | input | A1's bank code, static, VDD and VSS levels, into gate drivers on a filtered VDD |
+| TB[3:0] | input | A2's bank code, static, VDD and VSS levels, into gate drivers on a filtered VDD |
+| EN | input | Enable, active high, VDD and VSS levels. Low turns the reference and every OTA off and holds OUT at VMID. |
 
 ## Trim
 

@@ -58,7 +58,7 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
   | power | ff_1v98_85C, res and cap low | 65.2 uW | 66.3 uW |
 
   Note that the lvt mirror costs up to 0.6 dB at 20 kHz and 1.0 to 1.7% of power. XMP2's vds is now its Vsg of about 0.6 V, well below XMP1's, so XMP1's channel-length modulation lifts the core current as VDD rises. With the extracted integrator, psrr at 400 kHz misses 50 dB at tt_1v80_27C, ss_1v62_0C, ss_1v62_85C and ff_1v62_85C with either mirror.
-- **Power at ff_1v98_85C with res and cap low.** The crossing and ss_1v62_85C both run at 85 C, so a current that follows T/R cannot separate them. XR1 to XR6 lengthened by 11% bring the power there to 57.0 uW (power bench) but raise the noise at ss_1v62_85C to 63.9 uV (noise bench), both with the lvt mirror, so the resistors were kept.
+- **Power at ff_1v98_85C with res and cap low.** The crossing and ss_1v62_85C both run at 85 C, so a current that follows T/R cannot separate them. XR1 to XR6 lengthened by 11% bring the power there to 57.0 uW (power bench) but raise the noise at ss_1v62_85C to 63.9 uV (noise bench), both with the lvt mirror, so the resistors were kept at first. The noise budget leaves 70 uV at ss_1v62_85C, so XR1 to XR6 are now 15% longer. The crossing draws 54.3 uW (power bench at ff_1v98_85C with res and cap low) and ss_1v62_85C gives 64.3 uV (noise bench), with A1, A2 and A3's OTA extracted.
 
 ## OTA (tobiq_ota)
 
@@ -70,6 +70,8 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 - **Input pair out of saturation at ff_1v62_85C.** The headroom bench at ff_1v62_85C (schematic) read -45.1 mV of vds - vdsat on XM1A to XM1D in all three OTAs, and the loop bench there gave A3 a least loop gain of 7.87. Fast and hot at 1.62 V the lvt pair's |Vgs| falls to 0.25 V, so TAIL sits at 1.06 V, while the bias current lifts the drop across XR3 to 0.36 V and the 10/20 mirror in moderate inversion needs 0.66 V on top, which puts MIRROR at 1.02 V. The mirror is now four 20/5 units a side (W/L 16 with the same 400 um^2 of gate) in weak inversion, which brings MIRROR down to 0.87 V there. XR4 was retuned to 2.8% short of XR3 for zero offset at tt. With the held bank plates and the filtered reference in place, the headroom bench reads a least margin of 116.8 mV at ff_1v62_85C and 187.6 mV at ss_1v62_0C, and its ten mismatch samples stay above 108.2 mV and 185.2 mV there. The loop bench gives A3 a least loop gain of 26.5 at ss_1v62_0C and 45.5 at ff_1v62_85C, and the least phase margin is A2's 67.2 degrees at ff_1v62_85C. After trim the ac bench reads 19.89 kHz, Q of 1.97 and +0.01 dB at ff_1v62_85C, and 19.77 kHz, Q of 2.00 and -0.26 dB at ss_1v62_0C (all schematic).
 - **Guard rings abutted row to row.** The generator stops a ring's metal1 strip 25 nm short of its cell edge, so rows whose rings were made to coincide left metal1 0.05 um apart and contacts closer than 0.19 um in Magic's DRC. Rows in every block of the drawn OTA stand 0.5 um apart, which keeps the n-wells of one block merged.
 - **Headroom of -48.1 mV on the drawn OTA's dummies.** With the extracted OTA in the filter the headroom bench read -48.1 mV at ff_1v62_85C and -36.7 mV at ss_1v62_0C. Every such device is a dummy at the end of a mirror row, with drain, source and gate on one rail, so its vds is zero. The worst working device reads 104.5 mV at ff_1v62_85C (the input pair) and 186.8 mV at ss_1v62_0C (extracted). The bench must skip devices whose drain and source share a net before the OTA's layout key goes into the filter's configuration.
+
+- **Bias line lagging VDD at 400 kHz.** The drawn OTA gave psrr_400k of 49.3 dB at tt_1v80_27C and 47.1 dB at ss_1v62_0C against 58.8 dB for its schematic (psrr bench). IB is the gate line of the bias diode and the ten output loads, and it must follow VDD. Its diode's 1/gm is near 80 kOhm, and the extracted integrator, shields included, still holds 11.9 fF of wiring capacitance from IB to OUT, 7.7 fF to TAIL and 19.0 fF to VSS, so IB lags VDD at 400 kHz and the loads carry the ripple into OUT. Metal1 shields between the gates and the OUT and TAIL buses, and 2 units of 1.6 pF MIM from IB to VDD in the integrator, gave 50.9 dB at tt_1v80_27C and 49.8 dB at ss_1v62_0C. A further 3.2 pF on one line at a time split the path at ss_1v62_0C: 51.9 dB on A1's line, 49.6 dB on A3's, 51.7 dB on all three. The integrator now holds 4 units, and psrr_400k reads 53.5 dB at tt_1v80_27C and 52.0 dB at ss_1v62_0C (psrr bench, A1, A2 and A3's OTA extracted, reference 15% longer resistors).
 
 ## Trim bank (tobiq_capbank)
 
@@ -115,6 +117,10 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 - **A noise band that missed its edge.** A decade sweep from 100 Hz never lands on 200 kHz. The sweep runs to 250 kHz and the integral stops at 200 kHz.
 - **Sampled THD of -35 dB at ss_1v62_0C.** The first ADC model in the `sampled` bench used a standard-threshold transmission gate of 2 and 4 um, whose on-resistance at mid-supply, 1.62 V and 0 C is large and signal dependent, so the samples did not settle. This was the bench's ADC, not the IP. The model now uses a low-threshold gate of 10 and 20 um (-62.4 dB at ss_1v62_0C), and the README states what the ADC's switch must do.
 - **No bank device found on the schematic.** Once tobiq_integrator was listed for its layout, signoff's schematic netlist (`signoff sim --schematic`) held the integrator with its XBANK instance, and the overload bench, which took any integrator in the netlist for the flat extracted one, found no device and stopped. The bench now reads the bank hierarchically wherever the integrator instantiates tobiq_capbank, and reads 351.09 mV on the schematic and 336.68 mV extracted at tt_1v80_27C (overload bench).
+
+- **Headroom of -51.5 mV on the output holds.** Once the OTAs had their power-down switches, the headroom bench read -51.5 mV at tt_1v80_27C on the nfet hold switch and -44.4 mV on the pfet one, which are off with EN high and carry no current. The bench now leaves out every device whose gate is on EN or ENB.
+
+- **No DC point for some mismatch samples at ss_1v62_0C.** With the power-down switches on the reference's gate lines, 5 of the 20 headroom_mismatch runs fell back to ngspice's transient operating point at ss_1v62_0C, which the benches refuse (`signoff run signoff/tobiq.toml`, extracted). With ENB from an ideal source, or without the switches, the same decks converged. The fixture of every command bench now starts NG and PG near their running levels and allows 1000 Newton steps (itl1 and itl2), and every sample converges (headroom bench, ss_1v62_0C).
 
 ## Model (model/)
 
