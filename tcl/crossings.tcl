@@ -22,6 +22,8 @@ set benches {
     psrr     {psrr_20k_db psrr_400k_db}
     power    {power_uw}
     startup  {t_start_us}
+    powerdown {pd_current_na}
+    wake     {pd_out_mv wake_us}
 }
 
 # Write a configuration of the crossings from the project's own, without
