@@ -58,6 +58,29 @@ lassign [spread noise_corners %.1f] n_min n_typ n_max
 lassign [spread power_corners %.1f] p_min p_typ p_max
 lassign [spread psrr_20k %.1f] s_min s_typ s_max
 lassign [spread psrr_400k %.1f] t_min t_typ t_max
+lassign [spread pd_current %.3g] d_min d_typ d_max
+lassign [spread pd_out %.2f] o_min o_typ o_max
+lassign [spread wake %.0f] w_min w_typ w_max
+lassign [spread gain_f0_vmid %+.2f] v_min v_typ v_max
+
+# VMID's requirements from the noise and psrr benches, worst over the corners
+set vmid_noise 0.0
+set vmid_20k {}
+set vmid_400k {}
+foreach corner $corners {
+    set noise [::run::bench_figures $folder noise $corner]
+    set kelvin [expr {[dict get {tt_1v80_27C 27 ss_1v62_85C 85 ss_1v62_0C 0 ff_1v98_0C 0 ff_1v62_85C 85} $corner] + 273.15}]
+    set density [expr {sqrt(4 * 1.380649e-23 * $kelvin * 10e3) * 1e9}]
+    set vmid_noise [expr {max($vmid_noise, [dict get $noise noise_vmid_source_uvrms] / $density)}]
+    set psrr [::run::bench_figures $folder psrr $corner]
+    lappend vmid_20k [dict get $psrr vmid_rejection_20k_db]
+    lappend vmid_400k [dict get $psrr vmid_rejection_400k_db]
+}
+set vmid_noise [format %.2f $vmid_noise]
+set vmid_20k [format %.1f [tcl::mathfunc::min {*}$vmid_20k]]
+set vmid_400k [format %.1f [tcl::mathfunc::min {*}$vmid_400k]]
+set below_20k [format %.1f [expr {60.0 - $vmid_20k}]]
+set below_400k [format %.1f [expr {50.0 - $vmid_400k}]]
 set agreement_text [join $agreement \n]
 set steps_text [join $steps \n]
 set unmet_text [join $unmet \n]
@@ -80,8 +103,12 @@ After the production trim, over the five corners of the results below. A1 and A2
 | Gain at f0 | $g_min | $g_typ | $g_max | dB | -1 to +1 |
 | Output noise, 100 Hz to 200 kHz | $n_min | $n_typ | $n_max | uV rms | 90 at ss_1v62_85C |
 | Supply power | $p_min | $p_typ | $p_max | uW | 60 at tt_1v80_27C |
-| Supply rejection at 20 kHz | $s_min | $s_typ | $s_max | dB | 60 (own row, unmet) |
-| Supply rejection at 400 kHz | $t_min | $t_typ | $t_max | dB | 50 (own row, unmet) |
+| Supply rejection at 20 kHz | $s_min | $s_typ | $s_max | dB | 60 (own row) |
+| Supply rejection at 400 kHz | $t_min | $t_typ | $t_max | dB | 50 (own row) |
+| Supply current, EN low | $d_min | $d_typ | $d_max | nA | 10 at tt_1v80_27C, 1000 (own rows) |
+| OUT against VMID, EN low | $o_min | $o_typ | $o_max | mV | 10 (own row) |
+| Wake-up, EN rising to OUT within 1% | $w_min | $w_typ | $w_max | us | 250 (own row) |
+| Gain at f0, VMID behind 20 kOhm | $v_min | $v_typ | $v_max | dB | -1 to +1 (own row) |
 
 ## Pins
 
@@ -89,11 +116,12 @@ After the production trim, over the five corners of the results below. A1 and A2
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | about 24 uA at 1.8 V and 27 C |
 | VSS | supply | 0 V | |
-| VMID | input | VDD/2 | gates and the banks' 100 kOhm hold resistors only; drive it from a buffer of 10 kOhm or less |
+| VMID | input | VDD/2 | gates, the banks' 100 kOhm hold resistors and, with EN low, the OTAs' output holds; see VMID requirements |
 | IN | input | VMID ± 0.3 V | R1, about 1 MOhm, to a virtual ground |
 | OUT | output | VMID ± 0.3 V at 200 mV rms | 5 pF, the ADC's sampling capacitor |
-| TA[3:0] | input | VSS or VDD, static | gates of the A1 bank's switches |
-| TB[3:0] | input | VSS or VDD, static | gates of the A2 bank's switches |
+| TA[3:0] | input | VSS or VDD, static | gates of the A1 bank's switch drivers |
+| TB[3:0] | input | VSS or VDD, static | gates of the A2 bank's switch drivers |
+| EN | input | VSS or VDD, active high | gates only; low powers the filter down |
 
 ## Application circuit
 
@@ -101,12 +129,38 @@ After the production trim, over the five corners of the results below. A1 and A2
   chip supply ──┬──────────── VDD
                 │  ┌────────┐
    VDD/2 ──► VMID buffer ──┤ VMID   Tobiq   OUT ├──► ADC (5 pF, 400 kS/s)
-   (10 kOhm or less)       │                     │
+   (20 kOhm or less)       │                     │
    signal source ──────────┤ IN     TA, TB ◄─── trim register
+                           │        EN     ◄─── power control
                            └────────┘
 ```
 
-Drive VMID from the chip's mid-supply buffer. The benches model it as a VDD/2 source behind 10 kOhm, whose noise reaches OUT with a gain of about 2 near f0 and is counted in the noise figures. Feed IN at VMID from a source of 1 kOhm or less. Connect OUT straight to the ADC's sampling capacitor: the post-filter is sized for 5 pF sampled at 400 kS/s, with the ADC holding its previous sample between samples. An ADC that resets its capacitor to VMID needs a buffer of its own. Tie each trim pin to a register output on the same supply.
+Drive VMID from the chip's mid-supply buffer. The benches model it as a VDD/2 source behind 10 kOhm, whose noise reaches OUT with a gain of about 2 near f0 and is counted in the noise figures. Feed IN at VMID from a source of 1 kOhm or less. Connect OUT straight to the ADC's sampling capacitor: the post-filter is sized for 5 pF sampled at 400 kS/s, with the ADC holding its previous sample between samples. An ADC that resets its capacitor to VMID needs a buffer of its own. Tie each trim pin to a register output. The pins drive the banks' switches through gate drivers inside the macro, whose supply is VDD filtered by an RC, so a register on a noisier digital supply does not reach the virtual grounds.
+
+## VMID requirements
+
+VMID is the filter's reference. OUT follows VMID near f0 when IN does not, and the off plates of both banks return their signal current into VMID, so its source must meet the table below. The figures are the worst over the five corners of $run.
+
+| Quantity | Requirement | What sets it |
+|---|---|---|
+| Source impedance, DC to 100 kHz | 20 kOhm or less | gain at f0 $v_min to $v_max dB with 20 kOhm (own row gain_f0_vmid, limit ±1 dB), against $g_min to $g_max dB with the benches' 10 kOhm |
+| Noise density, 100 Hz to 200 kHz | 13 nV/rtHz or less | each nV/rtHz adds $vmid_noise uV rms at OUT, added in power to the noise figures, which count the benches' 10 kOhm |
+| Ripple against VDD's, 20 kHz | $below_20k dB or more below | VMID's ripple reaches OUT - VMID only $vmid_20k dB down, so this keeps its share 60 dB under VDD's ripple |
+| Ripple against VDD's, 400 kHz | $below_400k dB or more below | $vmid_400k dB down at 400 kHz, against the 50 dB of the supply rejection row |
+
+A VMID made as VDD/2 by a plain divider fails the ripple lines. The psrr bench prints that case too (psrr_vmid_20k_db, psrr_vmid_400k_db), with VMID and IN following VDD/2 and OUT read against VMID.
+
+## Power-down
+
+EN low turns off the reference, its start-up branch and every OTA, and holds each OTA's output at VMID, so the loop restarts from rest and OUT sits at VMID whatever IN does. The trim pins keep their levels, and the gate drivers' filtered supply stays charged. With EN high again the reference starts and the filter settles. The wake bench drives a full-scale 20 kHz tone with 50 mV of offset at IN throughout, and the powerdown bench measures the supply current after EN falls.
+
+| Quantity | Min | Typ | Max | Unit | Limit |
+|---|---|---|---|---|---|
+| Supply current, EN low | $d_min | $d_typ | $d_max | nA | 10 at tt_1v80_27C, 1000 |
+| OUT against VMID, EN low | $o_min | $o_typ | $o_max | mV | 10 |
+| Wake-up, EN rising to OUT within 1% of its settled amplitude | $w_min | $w_typ | $w_max | us | 250 |
+
+A low pulse on EN as short as 1 us restarts the filter: the wake bench prints the recovery after such a pulse (recover_us).
 
 ## Response
 
@@ -157,7 +211,7 @@ The model's distortion comes from its OTAs' output limits alone, which are linea
 
 ## Power
 
-The highest power at the five corners is $p_max uW. Over the whole of the specification's ranges it is higher: 66.3 uW at ff_1v98_85C with res and cap low (`make crossings`, extracted), because the reference's current follows T/R.
+The highest power at the five corners is $p_max uW. The crossings run (Crossings) gives the power at the crossings of the specification's ranges that the corners leave out, among them ff_1v98_85C with res and cap low.
 
 ## Unmet
 
