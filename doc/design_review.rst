@@ -234,6 +234,96 @@ circuit", on the schematic. Rows named here are rows of
        end in SIGNOFF PASS or OPEN.
      - Tests in ``tests/results.test``.
 
+Review of the signed-off filter
+-------------------------------
+
+The filter signed off with A1 and A2 extracted was tried as a new user
+would and read for faults in operation, at limits and mode changes, and
+against the budgets. The failing cases are those of the Tobiq design
+review, "Review of the signed-off filter". Rows named here are rows of
+``signoff/tobiq.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - OUT follows VMID with a gain of about 1.9 at 20 kHz, and the off
+       plates' hold resistors return signal current into VMID, so the
+       peak gain fell by 1.1 dB with a 47 kOhm source.
+     - serious
+     - The datasheet gives what VMID must meet: its source impedance,
+       noise density and ripple against VDD's, with a source of at most
+       20 kOhm.
+     - Row ``gain_f0_vmid`` (bench ``ac``, VMID behind 20 kOhm) at every
+       corner; the psrr bench prints ``psrr_vmid`` (VMID and IN following
+       VDD/2, OUT - VMID) and ``vmid_rejection``.
+   * - U2
+     - The on trim switches' gates carry the trim pins' level into the
+       virtual grounds, and a pseudo-resistor cannot give them a quiet
+       level over the corners.
+     - serious
+     - Open. Static gate drivers on a filtered VDD gave 62.0 to 64.4 dB
+       on the schematic, but drawn they left 60.7 dB and 2.4 mV of
+       overload margin at tt_1v80_27C, so they were not taken in. The
+       attempt is in the failure log. The trim pins still drive the
+       switch gates, and the datasheet asks for them from a register on
+       a quiet supply.
+     - Row ``psrr_20k`` (bench ``psrr``, trim pins and EN on the rippled
+       supply) at every corner, listed unmet in signoff/pending with its
+       figures; ``make crossings``.
+   * - U3
+     - Shorting the integrating capacitors in power-down would leave R1
+       the only DC path out of the loop, so OUT would follow IN.
+     - serious
+     - Pin EN turns off the reference, its start-up branch and every OTA,
+       and holds each OTA's output at VMID through switches that conduct
+       at VMID at ss_1v62_0C.
+     - Rows ``pd_current``, ``pd_current_tt``, ``pd_out`` and ``wake`` at
+       every corner; the fault ``bias_line_floating``; the model test of
+       EN; ``make crossings``.
+   * - U4
+     - The virtual grounds are MIM top plates with nothing above them, so
+       a metal5 strap of the chip's grid would couple VDD into VG3.
+     - serious
+     - None yet: it belongs to the drawn macro and its LEF. Listed in
+       signoff/pending.
+     - Nothing yet.
+   * - U5
+     - ``make sim`` on a fresh clone reported every bench failed, because
+       no layout had been drawn.
+     - serious
+     - ``make sim`` and ``make trim`` draw the layout first.
+     - Case ``make-sim-fresh-tree`` in ``tests/make.test``.
+   * - U6
+     - ``make sim`` ran its benches one after another and took longer at
+       one corner than the whole five-corner run.
+     - minor
+     - ``make sim`` runs the benches side by side, one ngspice thread
+       each and no more jobs than cores, and prints each result as it
+       ends.
+     - The README gives its time as a ratio to the whole run, measured in
+       one session.
+   * - U7
+     - Q follows Rq/sqrt(R2 R4) and the gain Rq/R1, so matching R2 with
+       R4 alone leaves Q to the gradient between arrays.
+     - minor
+     - None yet: it belongs to the drawn macro, with R1, Rq, R2 and R4
+       in one interdigitated array. Listed in signoff/pending.
+     - Nothing yet.
+   * - U8
+     - Commands that need a run printed a Tcl stack trace without one,
+       and the README said that the model rows had no figure.
+     - minor
+     - One-line errors; the README's sentence went.
+     - Cases ``make-*-without-run`` and ``budget-without-run`` in
+       ``tests/make.test``.
+
 Model
 -----
 

@@ -135,7 +135,7 @@ After the production trim, over the five corners of the results below. A1 and A2
                            └────────┘
 ```
 
-Drive VMID from the chip's mid-supply buffer. The benches model it as a VDD/2 source behind 10 kOhm, whose noise reaches OUT with a gain of about 2 near f0 and is counted in the noise figures. Feed IN at VMID from a source of 1 kOhm or less. Connect OUT straight to the ADC's sampling capacitor: the post-filter is sized for 5 pF sampled at 400 kS/s, with the ADC holding its previous sample between samples. An ADC that resets its capacitor to VMID needs a buffer of its own. Tie each trim pin to a register output. The pins drive the banks' switches through gate drivers inside the macro, whose supply is VDD filtered by an RC, so a register on a noisier digital supply does not reach the virtual grounds.
+Drive VMID from the chip's mid-supply buffer. The benches model it as a VDD/2 source behind 10 kOhm, whose noise reaches OUT with a gain of about 2 near f0 and is counted in the noise figures. Feed IN at VMID from a source of 1 kOhm or less. Connect OUT straight to the ADC's sampling capacitor: the post-filter is sized for 5 pF sampled at 400 kS/s, with the ADC holding its previous sample between samples. An ADC that resets its capacitor to VMID needs a buffer of its own. Tie each trim pin to a register output on a quiet supply. The pins drive the banks' switch gates directly, and a high pin's ripple reaches the virtual grounds through the on switches' gates, so ripple on the register's supply reaches OUT much as VDD's does.
 
 ## VMID requirements
 
@@ -152,7 +152,7 @@ A VMID made as VDD/2 by a plain divider fails the ripple lines. The psrr bench p
 
 ## Power-down
 
-EN low turns off the reference, its start-up branch and every OTA, and holds each OTA's output at VMID, so the loop restarts from rest and OUT sits at VMID whatever IN does. The trim pins keep their levels, and the gate drivers' filtered supply stays charged. With EN high again the reference starts and the filter settles. The wake bench drives a full-scale 20 kHz tone with 50 mV of offset at IN throughout, and the powerdown bench measures the supply current after EN falls.
+EN low turns off the reference, its start-up branch and every OTA, and holds each OTA's output at VMID, so the loop restarts from rest and OUT sits at VMID whatever IN does. The trim pins keep their levels. With EN high again the reference starts and the filter settles. The wake bench drives a full-scale 20 kHz tone with 50 mV of offset at IN throughout, and the powerdown bench measures the supply current after EN falls.
 
 | Quantity | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|

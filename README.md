@@ -151,8 +151,8 @@ The areas are those of `signoff run signoff/tobiq_a1.toml` on commit 72fb6a4, wh
 | VMID | input | Mid-supply reference, VDD/2, from the chip's buffer of 20 kOhm or less. Gates, resistors and, with EN low, the OTAs' output holds load it. |
 | IN | input | Signal, DC at VMID. The input resistance is R1, about 1 MOhm. |
 | OUT | output | Post-filter output into the ADC's 5 pF sampling capacitor |
-| TA[3:0] | input | A1's bank code, static, VDD and VSS levels, into gate drivers on a filtered VDD |
-| TB[3:0] | input | A2's bank code, static, VDD and VSS levels, into gate drivers on a filtered VDD |
+| TA[3:0] | input | A1's bank code, static, VDD and VSS levels, straight to the switch gates, from a register on a quiet supply |
+| TB[3:0] | input | A2's bank code, static, VDD and VSS levels, straight to the switch gates, from a register on a quiet supply |
 | EN | input | Enable, active high, VDD and VSS levels. Low turns the reference and every OTA off and holds OUT at VMID. |
 
 ## Trim

@@ -96,6 +96,8 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 
 - **A replica gate level, quiet but too low when fast and hot.** On the same schematic, a scratch copy of the bank drove lvt nfet switches from a level GN, one diode of a replica lvt nfet above VMID, fed with 50 nA from the OTA bias line. With two inverters on each code bit, whose outputs rest on the wells of their own devices, psrr_20k rose to 62.9 dB at tt_1v80_27C and 59.2 dB at ss_1v62_85C, but the overload bench read -19.2 mV at ss_1v62_0C, where the off gate lines dip below WELL as VG swings (psrr and overload benches, schematic). A second copy drives each gate from GN and WELL through a pfet on VDD's well and an nfet on the substrate, and pulls the driver's input to VMID by an nfet on the code bit against a weak lvt pfet from GN, so every junction stays reverse-biased. It reads psrr_20k of 62.7 dB at tt_1v80_27C and 60.1 dB at ss_1v62_85C, and overload margins of 323.4 mV at tt_1v80_27C, 121.5 mV at ss_1v62_0C, 213.8 mV at ff_1v98_0C and 231.4 mV at ss_1v62_85C. At ff_1v62_85C, however, GN sits only 0.31 V above VMID, the on switches barely conduct, an on plate follows FB up to 1.65 V, and the margin is -314.6 mV (same benches, schematic). Four replica devices in series leave GN where it was. The trim pins, at VDD, sit 0.81 V above VMID there and leave 221.7 mV (overload bench, ff_1v62_85C, schematic). A quiet level must come close to that when fast and hot and still stay under VDD less its source's headroom when slow and cold, which a replica alone does not give. Neither copy was taken into the bank.
 
+- **Gate drivers on a filtered supply, quiet but with no room left at overload.** A scratch copy of the bank drives each switch gate from a latch whose high level VQ is VDD through two RC sections (res_xhigh_po and dummy-ring MIM units), with an inverter and a buffer between a level LOW above WELL and a level HIGH below NW, so that no device sees more than 1.8 V at a 1.98 V supply. On the schematic psrr_20k read 64.4 dB at tt_1v80_27C and 62.0 dB at ff_1v62_85C (psrr bench, trim pins rippled), and VQ came within 30 mV of VDD 360 us after the supply ramp at ss_1v62_0C. Drawn and extracted, the same bench read 60.7 dB at tt_1v80_27C, and 62.4 dB with the capacitance of the well and driver nets to every other net removed, the largest being 72 fF from NW to WELL. The overload margin fell to 2.4 mV at tt_1v80_27C against 336.7 mV for the landed bank (overload bench, extracted). On the schematic the margins at ss_1v62_0C, ff_1v62_85C and ff_1v98_0C were already only 7.5, 5.0 and 7.1 mV, which leaves nothing for the drawn strays. The xhigh_po model also let the DC search settle on false points at several trim steps, and at ff_1v62_85C step 23 no start values helped, so the other corners gave no figure. The copy was not taken into the bank, and psrr_20k stays open.
+
 - **A hold resistor without dummies.** The first drawn bank placed the two segments of the 100 kOhm hold resistor with nothing beside them, so the two segments did not see the same surroundings. A dummy segment of the same size now sits on each side, with both ends on VSS.
 
 ## Filter (tobiq)
