@@ -41,14 +41,15 @@ trim: corner layout
 test:
 	tclsh tests/all.tcl
 
-# Tests, then signoff on every configuration; SIGNOFF FAIL stops the run.
+# Tests, then signoff on every configuration, JOBS benches at a time;
+# SIGNOFF FAIL stops the run.
 check: test layout signoff
 
 signoff:
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		stamp=$$({ git rev-parse --short HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } 2>/dev/null | paste -sd' '); \
-		$(SIGNOFF) run $$config || exit 1; \
+		$(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 		echo "$$stamp" > build/signoff/$$(basename $$config .toml).commit; \
 	done
 

@@ -93,6 +93,16 @@ XMS1J SU ENB SU9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.121
 XMS2 SU NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks far more than the pull-up once NG is up
 XMS3 VDD SU NG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, limits the start-up overshoot and the current into a held NG
 
+* Wake kick
+* With EN low each IB line and its 12.8 pF bypass in the integrator sit at VDD, and
+* the 0.5 uA sink alone took over 50 us to pull them down after EN rose. SU is high
+* for a few us while the core starts, so the kicks pull the lines down alongside the
+* sinks and stop as SU falls. Once a line is low its diode sources more than a kick
+* sinks, so a kick cannot drag the line below its running level for long.
+XKA IBA SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA at SU's 1 V, minimum width, off at SU's 6 mV in operation
+XKB IBB SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKC IBC SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Estimated wire loads
 CW1 NG VSS 20f $ estimated wire load, gate line to the core and start-up
 CW2 PG VSS 10f $ estimated wire load
