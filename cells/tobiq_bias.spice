@@ -79,8 +79,7 @@ XOFFC IBC EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218
 * Start-up
 * The pull-up gates sit on ENB, VSS while enabled, not on NG, since there their 0.28 pF to the channel put VDD on the
 * core's gate line (NG moved 9 mV/V at 20 kHz). XMS3 lifts NG rather than pulling PG, so a
-* held NG keeps the replica and the sinks off too. XMS2 holds SU low once NF, the sinks'
-* gate, is up, so SU also times the wake kick below.
+* held NG keeps the replica and the sinks off too. XMS2 holds SU low once NG is up.
 XMS1A SU1 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10 in series, under 0.1 uA at ff_1v98_0C
 XMS1B SU2 ENB SU1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS1C SU3 ENB SU2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -91,23 +90,8 @@ XMS1G SU7 ENB SU6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.12
 XMS1H SU8 ENB SU7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS1I SU9 ENB SU8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS1J SU ENB SU9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS2 SU NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks far more than the pull-up once NF is up
+XMS2 SU NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks far more than the pull-up once NG is up
 XMS3 VDD SU NG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, limits the start-up overshoot and the current into a held NG
-
-* Wake kick
-* With EN low each IB line and its 12.8 pF bypass in the integrator sit at VDD, and
-* the 0.5 uA sink alone took over 50 us to pull them down after EN rose. SU stays high
-* from EN's rise until NF is up, and NG rises within that time, so the kicks pull the
-* lines down alongside the sinks from NG's rise until SU falls. Once a line is low its
-* diode sources more than a kick sinks, so a kick cannot hold the line below its
-* running level. Each kick stands on a foot gated by NG, so a core that never starts
-* leaves SU high but the kicks off, and no current flows without the reference.
-XKA IBA SU KA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA at SU's 1 V, minimum width, off at SU's 6 mV in operation
-XKB IBB SU KB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKC IBC SU KC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKFA KA NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot, on once NG is up; W/L of 2 conducts with NG near threshold at ss_1v62_0C
-XKFB KB NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKFC KC NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Estimated wire loads
 CW1 NG VSS 20f $ estimated wire load, gate line to the core and start-up

@@ -7,13 +7,9 @@ XBANK FB VG VMID T0 T1 T2 T3 IB VDD VSS tobiq_capbank
 * Hold IB to VDD above the diode's corner. The load gates' wiring and drain overlaps
 * to OUT, TAIL and VSS otherwise let IB lag VDD at 400 kHz, and the ten output loads
 * put the ripple straight into OUT.
-XCIB1 IB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 8 units of 1.6 pF, for 50 dB at 400 kHz at the crossing sf_1v62_0C
+XCIB1 IB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 4 units of 1.6 pF, psrr_400k at ss_1v62_0C rose 2 dB over 2 units
 XCIB2 IB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCIB3 IB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCIB4 IB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCIB5 IB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCIB6 IB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCIB7 IB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCIB8 IB VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 .ends tobiq_integrator

@@ -90,13 +90,13 @@ wire m3 -61.0 -7.0 -61.0 [expr {$otaY - 1.5}]
 wire m3 -61.0 [expr {$otaY - 1.5}] [ota VSS] [expr {$otaY - 1.5}]
 wire m3 [ota VSS] [expr {$otaY - 1.5}] [ota VSS] [expr {$otaY + 0.4}]
 
-# IB bypass to VDD right of the OTA, 2 rows of 4 units, its lane on metal2 over a VDD lane on metal1
+# IB bypass to VDD right of the OTA, its lane on metal2 over a VDD lane on metal1
 puts "tobiq_integrator: placing the IB bypass"
-foreach x {60.0 92.0 124.0 156.0} {
+foreach x {60.0 92.0} {
     place tobiq_integrator_bypass $x -30.0
     place tobiq_integrator_bypass $x -62.0
 }
-rect m3 46.0 -48.0 170.0 -44.0
+rect m3 46.0 -48.0 106.0 -44.0
 rect m1 -45.6 -3.1 47.1 -1.9
 via12 -45.0 -2.5
 via23 -45.0 -2.5
@@ -112,14 +112,12 @@ foreach y {-30.0 -62.0} {
     wire m4 43.4 $y 46.0 $y
 }
 
-# other columns' plates on metal4 through the gaps between the columns' bottom-plate strips
+# right column's plates on metal4 through the gap between the left column's bottom-plate strips
 via34 43.4 -46.0
-wire m4 43.4 -46.0 140.5 -46.0
-foreach x {76.5 108.5 140.5} {
-    wire m4 $x -62.0 $x -30.0
-    foreach y {-30.0 -62.0} {
-        wire m4 $x $y [expr {$x + 2.0}] $y
-    }
+wire m4 43.4 -46.0 76.5 -46.0
+wire m4 76.5 -62.0 76.5 -30.0
+foreach y {-30.0 -62.0} {
+    wire m4 76.5 $y 78.5 $y
 }
 
 # EN and ENB: down to the bottom edge

@@ -60,6 +60,12 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
   Note that the lvt mirror costs up to 0.6 dB at 20 kHz and 1.0 to 1.7% of power. XMP2's vds is now its Vsg of about 0.6 V, well below XMP1's, so XMP1's channel-length modulation lifts the core current as VDD rises. With the extracted integrator, psrr at 400 kHz misses 50 dB at tt_1v80_27C, ss_1v62_0C, ss_1v62_85C and ff_1v62_85C with either mirror.
 - **Power at ff_1v98_85C with res and cap low.** The crossing and ss_1v62_85C both run at 85 C, so a current that follows T/R cannot separate them. XR1 to XR6 lengthened by 11% bring the power there to 57.0 uW (power bench) but raise the noise at ss_1v62_85C to 63.9 uV (noise bench), both with the lvt mirror, so the resistors were kept at first. The noise budget leaves 70 uV at ss_1v62_85C, so XR1 to XR6 are now 15% longer. The crossing draws 54.3 uW (power bench at ff_1v98_85C with res and cap low) and ss_1v62_85C gives 64.3 uV (noise bench), with A1, A2 and A3's OTA extracted.
 
+- **Wake-up of 265 us with 8 units on each bias line.** This and the next two entries are the attempts on psrr_400k at the crossing sf_1v62_0C (see the OTA's section). With EN low the pull-ups hold each IB line at VDD, and its bypass with it. The `signoff run signoff/tobiq.toml` on commit 6dbe074, with 8 units, read a wake-up of 215 to 265 us, 265 us at ss_1v62_0C, against 250 us; with 4 units that corner reads 235 us and with 6 units 265 us (wake bench, extracted). At ss_1v62_0C with 6 units the core was up 15 us after EN rose and NF by 25 us, but A1's IB took from 22 to 75 us to fall from 1.62 V to its 0.50 V on the sink's current alone.
+
+- **Kicks that biased the filter without the reference.** An nfet from each IB line to VSS, gated by SU, pulled the lines down while the core started. With 8 units it gave a wake-up of 135 to 210 us (`signoff run` on commit 51e7dcc), but the planted fault `startup_gate_on_vss` was no longer caught. With the start-up injector dead, SU stayed high for good, the kicks drew current through the IB diodes and the OTAs' loads, and the supply settled at 0.38 to 1.06 mA within 17 us, so the startup row passed.
+
+- **A kick on a foot, and a start-up that found no DC point.** Each kick then stood on a foot gated by NG, which stays low while the core is off. SU falls as soon as NG rises, so with a foot of W = 0.42 um the window was too short and ss_1v62_0C read 265 us; a foot of W/L = 2 with XMS2's gate moved from NG to NF, so that SU stays high until the sinks run, gave 220 us and caught the fault again (`signoff run` on commit d00d64e). But one headroom mismatch sample at ss_1v62_0C found no DC point, and with SU and the IB lines started near their running levels another sample failed instead (headroom bench, ten samples). With XMS2 back on NG the same deck converged, and then the kick no longer sped the wake-up (265 us). The reference and the integrator are back as they were on commit 0d2d847: 4 units and no kicks.
+
 ## OTA (tobiq_ota)
 
 - **GBW of 1.6 MHz with 1 pF of Cc.** The undegenerated mirror pole near 0.7 MHz halves the first stage's transconductance near crossover. Cc was sized against gm1/2 (0.34 pF).
@@ -72,6 +78,8 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 - **Headroom of -48.1 mV on the drawn OTA's dummies.** With the extracted OTA in the filter the headroom bench read -48.1 mV at ff_1v62_85C and -36.7 mV at ss_1v62_0C. Every such device is a dummy at the end of a mirror row, with drain, source and gate on one rail, so its vds is zero. The worst working device reads 104.5 mV at ff_1v62_85C (the input pair) and 186.8 mV at ss_1v62_0C (extracted). The bench must skip devices whose drain and source share a net before the OTA's layout key goes into the filter's configuration.
 
 - **Bias line lagging VDD at 400 kHz.** The drawn OTA gave psrr_400k of 49.3 dB at tt_1v80_27C and 47.1 dB at ss_1v62_0C against 58.8 dB for its schematic (psrr bench). IB is the gate line of the bias diode and the ten output loads, and it must follow VDD. Its diode's 1/gm is near 80 kOhm, and the extracted integrator, shields included, still holds 11.9 fF of wiring capacitance from IB to OUT, 7.7 fF to TAIL and 19.0 fF to VSS, so IB lags VDD at 400 kHz and the loads carry the ripple into OUT. Metal1 shields between the gates and the OUT and TAIL buses, and 2 units of 1.6 pF MIM from IB to VDD in the integrator, gave 50.9 dB at tt_1v80_27C and 49.8 dB at ss_1v62_0C. A further 3.2 pF on one line at a time split the path at ss_1v62_0C: 51.9 dB on A1's line, 49.6 dB on A3's, 51.7 dB on all three. The integrator now holds 4 units, and psrr_400k reads 53.5 dB at tt_1v80_27C and 52.0 dB at ss_1v62_0C (psrr bench, A1, A2 and A3's OTA extracted, reference 15% longer resistors).
+
+- **Bias line still short of 50 dB at the crossing sf_1v62_0C.** With 4 units on IB the crossings run on commit 0529dc4 read psrr_400k of 49.08 dB at sf_1v62_0C against 50 dB, while the five corners read 52.0 dB or more. A psrr deck at that crossing with a supply of its own for each block (A1, A2 and A3's OTA extracted) gave -48.9 dB at 400 kHz from A1's VDD, and -62.5 dB or less from the reference, A2, A3, TA, TB and EN each. Within A1, the OTA's loads, tail, bias diode, the bypass and IB's wiring together gave -47.5 dB, the bank -61.8 dB, and the wiring from VDD to OUT, TAIL, VG and VMID -67.1 dB or less. An ideal 1 uF from A1's IB to VDD gave 53.8 dB, and 1.6, 3.2, 4.8 and 6.4 pF more gave 49.8, 50.3, 50.8 and 51.1 dB. Drawn as two rows of four units inside the integrator's outline, 8 units gave 50.97 dB at the crossing and 6 units 50.25 dB (psrr bench at sf_1v62_0C, extracted), but both slowed the wake-up past its 250 us, and the kicks tried against that are in the reference's section. The integrator keeps 4 units, and the crossing stands in signoff/pending.
 
 ## Trim bank (tobiq_capbank)
 
