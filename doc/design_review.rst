@@ -307,8 +307,8 @@ review, "Review of the signed-off filter". Rows named here are rows of
      - ``make sim`` runs the benches side by side, one ngspice thread
        each and no more jobs than cores, and prints each result as it
        ends.
-     - The README gives its time as a ratio to the whole run, measured in
-       one session.
+     - The README gives its time as a ratio to the whole run, both
+       measured on the same machine within the hour.
    * - U7
      - Q follows Rq/sqrt(R2 R4) and the gain Rq/R1, so matching R2 with
        R4 alone leaves Q to the gradient between arrays.

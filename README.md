@@ -106,6 +106,8 @@ Run every bench once at one corner:
 make sim CORNER=ss_1v62_85C
 ```
 
+`make sim` draws the layout first, then runs the benches of signoff/tobiq.toml side by side without mismatch samples, one ngspice thread each and at most one bench per core (`JOBS`, the core count by default), and prints each bench's result as it ends. On this 8-core machine `make sim CORNER=tt_1v80_27C` took 3 min 53 s on commit 3de83d8, about a quarter of the 16 min 2 s that the whole five-corner `signoff run signoff/tobiq.toml` took on commit 72ef245, with the same filter, both measured on the same machine within the hour. At that corner it ends with psrr failed, the unmet row of `signoff/pending`.
+
 Run the measurement tests and then `signoff run` on every configuration, as CI does:
 
 ```
@@ -121,7 +123,7 @@ make pex       # extracted netlists in build/extracted/
 make plot      # the PNG of the integrator below
 ```
 
-`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the five corners leave out (slow transistors with fast passives, fast and hot at low supply, and others), in about 10 minutes, and writes the generated table doc/crossings.md. It is not part of CI.
+`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the five corners leave out (slow transistors with fast passives, fast and hot at low supply, and others), in about 11 minutes on 8 cores, and writes the generated table doc/crossings.md. It is not part of CI.
 
 After `make check`, these commands work from the last run and the model:
 
@@ -142,7 +144,7 @@ model/ holds a real-number SystemVerilog model of the whole filter, one module a
 
 ![tobiq_integrator](doc/tobiq_integrator.png)
 
-tobiq_integrator places tobiq_ota under the left edge of tobiq_capbank and joins them with hand-drawn wires. Each cell is one Magic Tcl script in layout/, built from the kit's device generators.
+tobiq_integrator places tobiq_ota under the left edge of tobiq_capbank, with 4 units of MIM from IB to VDD to its right, and joins them with hand-drawn wires. Each cell is one Magic Tcl script in layout/, built from the kit's device generators.
 
 | Cell | Matching | Area |
 |---|---|---|
