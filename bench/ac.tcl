@@ -5,6 +5,9 @@ source [file join [file dirname [info script]] .. tcl tobiq.tcl]
 # Largest VMID source impedance up to 100 kHz that the datasheet allows
 set vmid_limit 20k
 
+# Lowest high level of the trim pins, from a register on another supply
+set pin_level 1.62
+
 ::tobiq::main {
     set result [::tobiq::trim]
     set figures [dict get $result figures]
@@ -19,4 +22,13 @@ set vmid_limit 20k
     set loaded [::tobiq::ac_figures [dict get $result n]]
     ::tobiq::figure gain_vmid_db [dict get $loaded gain_db]
     ::tobiq::figure f0_vmid_khz [expr {[dict get $loaded f0] / 1e3}]
+    set ::tobiq::vmid_source 10k
+
+    # Repeat at the same step with the trim pins' high level from a source of its own.
+    set ::tobiq::pin_high pin
+    puts "ac: trim pins high at $pin_level V at trim step [dict get $result n]"
+    set pins [::tobiq::ac_figures [dict get $result n] "VPIN pin 0 $pin_level"]
+    ::tobiq::figure q_pins [dict get $pins q]
+    ::tobiq::figure gain_pins_db [dict get $pins gain_db]
+    ::tobiq::figure f0_pins_khz [expr {[dict get $pins f0] / 1e3}]
 }

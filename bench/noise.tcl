@@ -35,11 +35,11 @@ proc noise_group {device} {
     set n [dict get $result n]
 
     # A spare bank at A1's code, driven across FB and VG, gives the integrating
-    # capacitance. Its IB on VDD leaves its well bias off.
+    # capacitance. Its IB and WP on VDD leave its well bias off.
     set bits [lrange [::tobiq::code_nodes $n] 0 3]
     set log [::tobiq::run_deck noise "Tobiq output noise at trim step $n" \
         [join [list [::tobiq::fixture $n dc "VSIG sig vref DC 0 AC 1"] \
-            "VCFB cfb vref DC 0 AC 1" "VCVG cvg vref DC 0" "XCAP cfb cvg vref $bits vdd vdd 0 tobiq_capbank"] \n] \
+            "VCFB cfb vref DC 0 AC 1" "VCVG cvg vref DC 0" "XCAP cfb cvg vref $bits vdd vdd vdd 0 tobiq_capbank"] \n] \
         [list "ac lin 1 20k 20k" "let c_int = mag(i(vcvg)) / (2 * pi * 20e3)" "print c_int" \
             "noise v(out) vsig dec 50 100 250k 1" "setplot noise1" "write noise.raw all" \
             "noise v(xdut.bp) vsig dec 50 100 250k" "setplot noise3" "write noise_bp.raw onoise_spectrum"] \

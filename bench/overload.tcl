@@ -4,8 +4,11 @@ source [file join [file dirname [info script]] .. tcl tobiq.tcl]
 
 # Junction and terminal limits of the bank's devices
 set rating 1.8
-set start 0.2e-3
-set stop 0.6e-3
+
+# Windows checked, in s: running, then EN low from fall on
+set fall 0.6e-3
+set stop 1.7e-3
+set windows [list running 0.2e-3 $fall enlow [expr {$fall + 0.1e-3}] $stop]
 
 # Return the nodes of one instance line, without its subcircuit name and parameters.
 proc instance_nodes {lines instance} {
@@ -50,7 +53,8 @@ proc resolve {net levels} {
     # on a net of the bank (xbank_*), one level below the integrator.
     set netlist [::tobiq::read_text [::spice::env NETLIST]]
     lassign [::tobiq::subckt [::tobiq::top_text] tobiq] topPorts topLines
-    set fixture [::tobiq::fixture $n ramp "VSIG sig vref SIN(0 $amplitude 20k)"]
+    set fixture [::tobiq::fixture $n ramp "VSIG sig vref SIN(0 $amplitude 20k)" static {} en]
+    append fixture \n "VEN en_drive 0 PWL(0 0 10u {vdd} $fall {vdd} [expr {$fall + 10e-9}] 0)" \n "REN en_drive en 1k"
     set dutNodes [instance_nodes [split $fixture \n] XDUT]
     set integratorText $netlist
     if {![::tobiq::netlist_has tobiq_integrator]} {
@@ -116,7 +120,8 @@ proc resolve {net levels} {
         set check
     }]
 
-    # run three times full scale
+    # run three times full scale, EN falling at fall
+    puts "overload: EN falls at [expr {$fall * 1e3}] ms"
     ::tobiq::run_deck overload "Tobiq at three times full scale, trim step $n" \
         [join [list $fixture ".option method=gear reltol=1e-4"] \n] \
         [list "tran 50n $stop 0 50n uic" "write overload.raw [lmap net $nets {string cat v( $net )}]"] overload.raw
@@ -129,42 +134,56 @@ proc resolve {net levels} {
 
     # junction margin is the least reverse bias, terminal margin what is left of the rating
     set worst {}
-    foreach check $checks {
-        lassign $check kind label x y
-        set least Inf
-        foreach t $times vx [dict get $waves $x] vy [dict get $waves $y] {
-            if {$t < $start} {
-                continue
+    foreach {state start end} $windows {
+        foreach check $checks {
+            lassign $check kind label x y
+            set least Inf
+            foreach t $times vx [dict get $waves $x] vy [dict get $waves $y] {
+                if {$t < $start || $t > $end} {
+                    continue
+                }
+                if {$kind eq "junction"} {
+                    set margin [expr {$vx - $vy}]
+                } else {
+                    set margin [expr {$rating - abs($vx - $vy)}]
+                }
+                if {$margin < $least} {
+                    set least $margin
+                }
             }
-            if {$kind eq "junction"} {
-                set margin [expr {$vx - $vy}]
-            } else {
-                set margin [expr {$rating - abs($vx - $vy)}]
+            if {$least == Inf} {
+                error "no time point of the $state window"
             }
-            if {$margin < $least} {
-                set least $margin
+            dict set least_of $kind $label $least
+            if {$worst eq {} || $least < [lindex $worst 2]} {
+                set worst [list $kind $label $least $state]
             }
         }
-        dict set least_of $kind $label $least
-        if {$worst eq {} || $least < [lindex $worst 2]} {
-            set worst [list $kind $label $least]
+        foreach kind {junction rating} {
+            set sorted [lsort -real -stride 2 -index 1 [dict get $least_of $kind]]
+            foreach {label least} [lrange $sorted 0 5] {
+                puts [format "%-8s %-8s %-24s %8.1f mV" $state $kind $label [expr {$least * 1e3}]]
+            }
+        }
+        foreach net $nets {
+            set values {}
+            foreach t $times v [dict get $waves $net] {
+                if {$t >= $start && $t <= $end} {
+                    lappend values $v
+                }
+            }
+            puts [format "%-8s %-28s %6.3f to %6.3f V" $state $net [::tcl::mathfunc::min {*}$values] [::tcl::mathfunc::max {*}$values]]
         }
     }
-    foreach kind {junction rating} {
-        set sorted [lsort -real -stride 2 -index 1 [dict get $least_of $kind]]
-        foreach {label least} [lrange $sorted 0 5] {
-            puts [format "%-8s %-24s %8.1f mV" $kind $label [expr {$least * 1e3}]]
-        }
-    }
+
+    # wells 1 ms after EN fell
+    set after [expr {$fall + 1e-3}]
     foreach net $nets {
-        set values {}
-        foreach t $times v [dict get $waves $net] {
-            if {$t >= $start} {
-                lappend values $v
-            }
+        if {[regexp {(well|nw)$} $net]} {
+            set index [lsearch -sorted -real -bisect $times $after]
+            puts [format "overload: %s at %.3f V 1 ms after EN fell" $net [lindex [dict get $waves $net] $index]]
         }
-        puts [format "%-28s %6.3f to %6.3f V" $net [::tcl::mathfunc::min {*}$values] [::tcl::mathfunc::max {*}$values]]
     }
-    puts "worst: [lindex $worst 0] of [lindex $worst 1]"
+    puts "worst: [lindex $worst 0] of [lindex $worst 1] with [lindex $worst 3]"
     ::tobiq::figure margin_mv [expr {[lindex $worst 2] * 1e3}]
 }

@@ -1,8 +1,8 @@
 * Tobiq integrator
 .subckt tobiq_integrator VG OUT FB VMID T0 T1 T2 T3 IB EN ENB VDD VSS
 XOTA VMID VG OUT IB EN ENB VDD VSS tobiq_ota
-XBUF T0 T1 T2 T3 G0 G1 G2 G3 VMID EN ENB VDD VSS tobiq_trimbuf
-XBANK FB VG VMID G0 G1 G2 G3 IB VDD VSS tobiq_capbank
+XBUF T0 T1 T2 T3 G0 G1 G2 G3 WP VMID EN ENB VDD VSS tobiq_trimbuf
+XBANK FB VG VMID G0 G1 G2 G3 IB WP VDD VSS tobiq_capbank
 
 * bias line bypass
 * Hold IB to VDD above the diode's corner. The load gates' wiring and drain overlaps

@@ -1,5 +1,5 @@
 * Tobiq trim code buffers
-.subckt tobiq_trimbuf A0 A1 A2 A3 Y0 Y1 Y2 Y3 VMID EN ENB VDD VSS
+.subckt tobiq_trimbuf A0 A1 A2 A3 Y0 Y1 Y2 Y3 WP VMID EN ENB VDD VSS
 
 * bit 0
 * The input inverter uses pfet_01v8, whose |Vt| keeps it off with a 1.62 V high on a 1.98 V supply.
@@ -39,5 +39,9 @@ XD3P Y3 N3 P3 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436
 XD3N Y3 N3 Q3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XE3N Q3 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK3 Y3 ENB VMID VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* well trickle gate, VDD with EN high and VMID with EN low
+XWE WP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWK WP ENB VMID VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends tobiq_trimbuf

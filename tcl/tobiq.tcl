@@ -5,6 +5,7 @@ namespace eval ::tobiq {
     variable target 20e3
     variable cache [dict create]
     variable vmid_source 10k
+    variable pin_high vdd
 }
 
 foreach library {rawfile measure trim spice} {
@@ -76,13 +77,14 @@ proc ::tobiq::subckt {text name} {
     list [lmap port [lrange $header 2 end] {string tolower $port}] [lrange $lines 1 end]
 }
 
-# Trim pins tied to the supply or ground for step n, TA0..TA3 then TB0..TB3.
+# Trim pins tied to pin_high or ground for step n, TA0..TA3 then TB0..TB3.
 proc ::tobiq::code_nodes {n} {
+    variable pin_high
     lassign [::trim::codes $n] ta tb
     set nodes {}
     foreach code [list $ta $tb] {
         for {set bit 0} {$bit < 4} {incr bit} {
-            lappend nodes [expr {($code >> $bit) & 1 ? "vdd" : "0"}]
+            lappend nodes [expr {($code >> $bit) & 1 ? $pin_high : "0"}]
         }
     }
     return $nodes
@@ -154,13 +156,17 @@ proc ::tobiq::full_scale_input {result} {
 proc ::tobiq::ac_figures {n {extra {}}} {
     variable cache
     variable vmid_source
-    set key [list $n $extra $vmid_source]
+    variable pin_high
+    set key [list $n $extra $vmid_source $pin_high]
     if {[dict exists $cache $key]} {
         return [dict get $cache $key]
     }
     set name ac_n$n[string map {" " _ = _} $extra]
     if {$vmid_source ne "10k"} {
         append name _vmid$vmid_source
+    }
+    if {$pin_high ne "vdd"} {
+        append name _$pin_high
     }
     run_deck $name "Tobiq AC response at trim step $n" \
         [join [list [fixture $n dc "VSIG sig vref DC 0 AC 1"] $extra] \n] \
