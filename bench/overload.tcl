@@ -178,12 +178,20 @@ proc resolve {net levels} {
 
     # wells 1 ms after EN fell
     set after [expr {$fall + 1e-3}]
+    set index [lsearch -sorted -real -bisect $times $after]
+    set wells [dict create well {} nw {}]
     foreach net $nets {
-        if {[regexp {(well|nw)$} $net]} {
-            set index [lsearch -sorted -real -bisect $times $after]
-            puts [format "overload: %s at %.3f V 1 ms after EN fell" $net [lindex [dict get $waves $net] $index]]
+        if {[regexp {(well|nw)$} $net -> kind]} {
+            set level [lindex [dict get $waves $net] $index]
+            dict lappend wells $kind $level
+            puts [format "overload: %s at %.3f V 1 ms after EN fell" $net $level]
         }
     }
+    if {[llength [dict get $wells well]] != 2 || [llength [dict get $wells nw]] != 2} {
+        error "expected WELL and NW of both banks, found $wells"
+    }
+    ::tobiq::figure well_pd_v [tcl::mathfunc::min {*}[dict get $wells well]]
+    ::tobiq::figure nw_pd_v [tcl::mathfunc::max {*}[dict get $wells nw]]
     puts "worst: [lindex $worst 0] of [lindex $worst 1] with [lindex $worst 3]"
     ::tobiq::figure margin_mv [expr {[lindex $worst 2] * 1e3}]
 }

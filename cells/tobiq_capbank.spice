@@ -73,11 +73,13 @@ XRH HOLD VMID VSS sky130_fd_pr__res_high_po w=0.69 l=212.3 $ 100k
 * WELL and NW bracket every switch terminal by a few hundred mV, and each stays
 * within 1.8 V of both code levels, even at a 1.98 V supply.
 XW1 WELL IB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 50 nA from the OTA bias line
-* With EN low IB sits at VDD, so WP drops to VMID and XW5 keeps a trickle in
-* both wells. Its current follows VDD, so at 1.98 V it holds WELL above 0.18 V
-* and NW below 1.8 V, while at 1.8 V and tt it stays near 1.7 nA.
+* With EN low IB sits at VDD, so WP drops to VMID and XW5A, with XW5B, keeps a
+* trickle in both wells. Its current follows VDD, so at 1.98 V it holds WELL
+* above 0.18 V and NW below 1.8 V, while at 1.8 V and tt it stays near 1.7 nA.
+* XW5B's gate stays on VMID, so TRICKLE rests well under VDD with EN high
+* rather than at VDD, where its junctions would sit at zero bias.
 XW5A TRICKLE WP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series for 1.7 nA at tt, the longest L of the model
-XW5B WELL WP TRICKLE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XW5B WELL VMID TRICKLE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XW2 WELL WELL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ WELL 0.37 to 0.50 V over corners
 XW3 NW WELL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XW2
 XW4 NW NW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NW 1.07 V at ss 0 C, 1.60 V at ff 1.98 V

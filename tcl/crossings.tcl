@@ -11,18 +11,19 @@ set crossings {
     sf_1v62_0C         {sf 1.62 0  {}}
     tt_1v62_85C        {tt 1.62 85 {}}
     ff_1v80_85C_rc_low {ff 1.80 85 low}
+    ss_1v98_0C_rc_low  {ss 1.98 0  low}
 }
 
 # Shortest bench of each block, and the figures taken from each
 set benches {
     headroom {margin_mv}
     loop     {loopmin_a1 loopmin_a2 loopmin_a3 pm_a1_deg pm_a2_deg pm_a3_deg}
-    ac       {trim_n f0_khz q gain_db}
+    ac       {trim_n f0_khz q gain_db q_pins gain_pins_db}
     noise    {vn_uvrms noise_bias_uvrms}
     psrr     {psrr_20k_db psrr_400k_db}
     power    {power_uw}
     startup  {t_start_us}
-    powerdown {pd_current_na}
+    powerdown {pd_current_na pd_current_pins_na}
     wake     {pd_out_mv wake_us}
 }
 

@@ -67,6 +67,8 @@ lassign [spread gain_f0_vmid %+.2f] v_min v_typ v_max
 set vmid_noise 0.0
 set vmid_20k {}
 set vmid_400k {}
+set divider_20k {}
+set divider_400k {}
 foreach corner $corners {
     set noise [::run::bench_figures $folder noise $corner]
     set kelvin [expr {[dict get {tt_1v80_27C 27 ss_1v62_85C 85 ss_1v62_0C 0 ff_1v98_0C 0 ff_1v62_85C 85} $corner] + 273.15}]
@@ -75,7 +77,17 @@ foreach corner $corners {
     set psrr [::run::bench_figures $folder psrr $corner]
     lappend vmid_20k [dict get $psrr vmid_rejection_20k_db]
     lappend vmid_400k [dict get $psrr vmid_rejection_400k_db]
+    lappend divider_20k [dict get $psrr psrr_vmid_20k_db]
+    lappend divider_400k [dict get $psrr psrr_vmid_400k_db]
 }
+set divider_20k [format %.1f [tcl::mathfunc::min {*}$divider_20k]]
+set divider_400k [format %.1f [tcl::mathfunc::min {*}$divider_400k]]
+
+# trim pins from a 1.62 V register at ff_1v98_0C
+set pins [::run::bench_figures $folder ac ff_1v98_0C]
+set pins_q [format %.3f [dict get $pins q_pins]]
+set pins_gain [format %+.2f [dict get $pins gain_pins_db]]
+lassign [spread pd_current_pins %.3g] e_min e_typ e_max
 set vmid_noise [format %.2f $vmid_noise]
 set supply_ua [format %.0f [expr {$p_typ / 1.8}]]
 set power_round [format %.0f $p_typ]
@@ -121,23 +133,27 @@ After the production trim, over the five corners of the results below. A1 and A2
 | VMID | input | VDD/2 | gates, the banks' 100 kOhm hold resistors and, with EN low, the OTAs' output holds; see VMID requirements |
 | IN | input | VMID ± 0.3 V | R1, about 1 MOhm, to a virtual ground |
 | OUT | output | VMID ± 0.3 V at 200 mV rms | 5 pF, the ADC's sampling capacitor |
-| TA[3:0] | input | VSS or VDD, static | gates of the A1 bank's switches |
-| TB[3:0] | input | VSS or VDD, static | gates of the A2 bank's switches |
+| TA[3:0] | input | logic levels of any supply from 1.62 to 1.98 V, static | one buffer on VDD a bit, gates only |
+| TB[3:0] | input | as TA | as TA |
 | EN | input | VSS or VDD, active high | gates only; low powers the filter down |
+
+Each trim bit passes through a static buffer on VDD inside tobiq_integrator, so the banks' switch gates swing VSS to VDD whatever supply drives the pins. A high pin at 1.62 V on a 1.98 V supply leaves the buffer's input pfet with 0.36 V, which keeps it off. At ff_1v98_0C with every trim pin's high level at 1.62 V from a source of its own, the chosen step gives Q = $pins_q and $pins_gain dB at f0 (own rows q_pins and gain_pins, limits 1.8 to 2.2 and ±1 dB). With EN low on a 1.98 V supply and every pin high at 1.62 V the filter draws $e_min to $e_max nA (own row pd_current_pins, limit 1000 nA).
 
 ## Application circuit
 
 ```
-  chip supply ──┬──────────── VDD
-                │  ┌────────┐
-   VDD/2 ──► VMID buffer ──┤ VMID   Tobiq   OUT ├──► ADC (5 pF, 400 kS/s)
-   (20 kOhm or less)       │                     │
-   signal source ──────────┤ IN     TA, TB ◄─── trim register
-                           │        EN     ◄─── power control
-                           └────────┘
+  chip supply ──┬───────────────────────────────────── VDD
+                │                        ┌──────────────────┐
+             20 MOhm                     │                  │
+                ├──┬── VMID buffer ──────┤ VMID  Tobiq  OUT ├──► ADC (5 pF, 400 kS/s)
+             20 MOhm  ┴ 130 pF           │                  │
+                │                        │                  │
+   VSS ─────────┘      signal source ────┤ IN     TA, TB ◄──┼─── trim register, 1.62 to 1.98 V logic
+                                         │        EN     ◄──┼─── power control
+                                         └──────────────────┘
 ```
 
-Drive VMID from the chip's mid-supply buffer. The benches model it as a VDD/2 source behind 10 kOhm, whose noise reaches OUT with a gain of about 2 near f0 and is counted in the noise figures. Feed IN at VMID from a source of 1 kOhm or less. Connect OUT straight to the ADC's sampling capacitor: the post-filter is sized for 5 pF sampled at 400 kS/s, with the ADC holding its previous sample between samples. An ADC that resets its capacitor to VMID needs a buffer of its own. Tie each trim pin to a register output on a quiet supply. The pins drive the banks' switch gates directly, and a high pin's ripple reaches the virtual grounds through the on switches' gates, so ripple on the register's supply reaches OUT much as VDD's does.
+Drive VMID from the chip's mid-supply buffer, and take the buffer's input from VDD/2 through a first-order low-pass with its corner at or below 130 Hz (a divider of two 20 MOhm resistors with 130 pF, 122 Hz, as drawn). Without that filter VMID carries VDD's ripple straight to OUT (see VMID requirements). The benches model VMID as a VDD/2 source behind 10 kOhm, whose noise reaches OUT with a gain of about 2 near f0 and is counted in the noise figures. Feed IN at VMID from a source of 1 kOhm or less. Connect OUT straight to the ADC's sampling capacitor. The post-filter is sized for 5 pF sampled at 400 kS/s, with the ADC holding its previous sample between samples. An ADC that resets its capacitor to VMID needs a buffer of its own. The trim pins take logic levels from a register on any supply of 1.62 to 1.98 V. The switch gates then carry VDD's ripple, which the supply rejection figures count.
 
 ## VMID requirements
 
@@ -150,15 +166,16 @@ VMID is the filter's reference. OUT follows VMID near f0 when IN does not, and t
 | Ripple against VDD's, 20 kHz | $below_20k dB or more below | VMID's ripple reaches OUT - VMID only $vmid_20k dB down, so this keeps its share 60 dB under VDD's ripple |
 | Ripple against VDD's, 400 kHz | $below_400k dB or more below | $vmid_400k dB down at 400 kHz, against the 50 dB of the supply rejection row |
 
-A VMID made as VDD/2 by a plain divider fails the ripple lines. The psrr bench prints that case too (psrr_vmid_20k_db, psrr_vmid_400k_db), with VMID and IN following VDD/2 and OUT read against VMID.
+A VMID made as VDD/2 by a plain divider fails the ripple lines. The psrr bench prints that case too, with VMID and IN following VDD/2 and OUT read against VMID. It gives $divider_20k dB at 20 kHz and $divider_400k dB at 400 kHz at worst over the corners (psrr_vmid_20k_db and psrr_vmid_400k_db), against the $below_20k and $below_400k dB that the ripple lines ask. The 130 Hz low-pass of the application circuit adds about 44 dB at 20 kHz and 70 dB at 400 kHz, which meets both.
 
 ## Power-down
 
-EN low turns off the reference, its start-up branch and every OTA, and holds each OTA's output at VMID, so the loop restarts from rest and OUT sits at VMID whatever IN does. The trim pins keep their levels. With EN high again the reference starts and the filter settles. The wake bench drives a full-scale 20 kHz tone with 50 mV of offset at IN throughout, and the powerdown bench measures the supply current after EN falls.
+EN low turns off the reference, its start-up branch and every OTA, and holds each OTA's output at VMID, so the loop restarts from rest and OUT sits at VMID whatever IN does. The trim pins keep their levels, but the buffers park every bank switch gate at VMID, so each switch and each hold is off with all its terminals near VMID. A trickle of a few nanoamperes, which grows with VDD, keeps the bank's wells inside VSS and VDD by at least 0.18 V at 1.98 V, so no terminal pair of a bank device exceeds 1.8 V in power-down either (own row overload_swing, whose bench checks EN low as a second state). With EN high again the reference starts and the filter settles. The wake bench drives a full-scale 20 kHz tone with 50 mV of offset at IN throughout, and the powerdown bench measures the supply current after EN falls.
 
 | Quantity | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|
 | Supply current, EN low | $d_min | $d_typ | $d_max | nA | 10 at tt_1v80_27C, 1000 |
+| Supply current, EN low on 1.98 V, trim pins high at 1.62 V | $e_min | $e_typ | $e_max | nA | 1000 |
 | OUT against VMID, EN low | $o_min | $o_typ | $o_max | mV | 10 |
 | Wake-up, EN rising to OUT within 1% of its settled amplitude | $w_min | $w_typ | $w_max | us | 250 |
 
