@@ -86,7 +86,7 @@ crossings:
 # Draw the cells into build/layout from their scripts, the leaves first.
 layout: build/layout/tobiq_integrator.mag
 
-build/layout/tobiq_integrator.mag: build/layout/tobiq_ota.mag build/layout/tobiq_capbank.mag
+build/layout/tobiq_integrator.mag: build/layout/tobiq_ota.mag build/layout/tobiq_capbank.mag build/layout/tobiq_trimbuf.mag
 
 build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
@@ -100,7 +100,7 @@ lvs: layout
 	$(SIGNOFF) run $(DRAWN) --only drc,lvs
 
 pex: layout
-	$(SIGNOFF) extract $(DRAWN) tobiq_ota tobiq_capbank tobiq_integrator
+	$(SIGNOFF) extract $(DRAWN) tobiq_ota tobiq_capbank tobiq_trimbuf tobiq_integrator
 
 # Plot the drawn integrator for the documents
 plot: pex

@@ -126,6 +126,54 @@ foreach net {EN ENB} {
     wire m3 $x $otaY $x [expr {$otaY - 1.5}]
 }
 
+# Trim buffer left of the hold resistor, each slice level with its gate line in the bank
+puts "tobiq_integrator: placing tobiq_trimbuf"
+set bufferX -92.0
+set bufferY 40.0
+place tobiq_trimbuf $bufferX $bufferY
+
+# buffer rails at the buffer's bottom edge, in its own x
+proc buffer {net} {
+    global bufferX
+    expr {$bufferX + [dict get {VDD 4.1 ENB 7.2 VSS 11.9 EN 13.45 VMID 15.0} $net]}
+}
+set bottom [expr {$bufferY - 2.0}]
+
+# outputs straight onto the bank's gate lines
+foreach bit {0 1 2 3} {
+    set y [expr {$bufferY + 4.0 * $bit}]
+    rect m1 [expr {$bufferX + 17.8}] [expr {$y + 0.66}] -59.8 [expr {$y + 0.935}]
+}
+
+# VDD: down and across on metal4 to the well bias's VDD line
+set x [buffer VDD]
+wire m3 $x $bottom $x -1.0
+via34 $x -1.0
+wire m4 $x -1.0 -45.0 -1.0
+via34 -45.0 -1.0
+
+# VSS: down to the metal4 link to the OTA's bottom port
+set x [buffer VSS]
+wire m3 $x $bottom $x -7.0
+via34 $x -7.0
+wire m4 $x -7.0 -61.0 -7.0
+
+# VMID: down to the OTA's VMID lane on metal2
+set x [buffer VMID]
+wire m3 $x $bottom $x -5.0
+via23 $x -5.0
+wire m2 $x -5.0 -66.0 -5.0
+
+# EN and ENB: down the left side and under the OTA to its ports on the bottom edge
+foreach net {EN ENB} y {-94.6 -95.4} {
+    set x [buffer $net]
+    wire m3 $x $bottom $x $y
+    via23 $x $y
+    wire m2 $x $y [ota $net] $y
+    via23 [ota $net] $y
+    wire m3 [ota $net] [expr {$otaY - 1.5}] [ota $net] $y
+}
+
 # OUT: a stub on the OTA's output trunk
 set x [ota OUT]
 wire m3 $x $top $x [expr {$top + 2.0}]
@@ -141,8 +189,9 @@ label_port VSS m3 -61.2 -40.0 -60.8 -39.0
 foreach net {EN ENB} {
     label_port $net m3 [expr {[ota $net] - 0.2}] [expr {$otaY - 1.7}] [expr {[ota $net] + 0.2}] [expr {$otaY - 1.3}]
 }
-foreach bit {0 1 2 3} y {40.66 44.66 48.66 52.66} {
-    label_port T$bit m1 -60.0 $y -59.6 [expr {$y + 0.275}]
+foreach bit {0 1 2 3} {
+    set y [expr {$bufferY + 4.0 * $bit + 1.165}]
+    label_port T$bit m1 [expr {$bufferX - 1.6}] $y [expr {$bufferX - 1.2}] [expr {$y + 0.25}]
 }
 
 save $folder/tobiq_integrator

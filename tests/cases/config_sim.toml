@@ -1,7 +1,7 @@
 include = "tests/cases/config_limits.toml"
 
 [library]
-cells = ["tobiq_bias", "tobiq_ota", "tobiq_capbank", "tobiq_postfilter", "tobiq_integrator"]
+cells = ["tobiq_bias", "tobiq_ota", "tobiq_capbank", "tobiq_trimbuf", "tobiq_postfilter", "tobiq_integrator"]
 schematic = "cells/{cell}.spice"
 layout = ""
 mag_path = ["build/layout"]
@@ -13,6 +13,10 @@ layout = "build/layout/tobiq_ota.mag"
 [[cell]]
 name = "tobiq_capbank"
 layout = "build/layout/tobiq_capbank.mag"
+
+[[cell]]
+name = "tobiq_trimbuf"
+layout = "build/layout/tobiq_trimbuf.mag"
 
 [[cell]]
 name = "tobiq_integrator"
