@@ -42,7 +42,7 @@ After the production trim, over the five corners of the results below (`signoff 
 | Trim step chosen, of 0 to 30 | 2 | 11 | 24 | | own row, 1 to 29 |
 | Model f0 against the transistors | 0.13 | 0.39 | 0.75 | % | 1 |
 | Dynamic range at 200 mV rms, model | 70.05 | 71.09 | 71.87 | dB | 70 (stretch) |
-| Area of tobiq_integrator (A1 or A2) | | 59,831 | | um^2 | |
+| Area of tobiq_integrator (A1 or A2) | | 65,384 | | um^2 | |
 
 ## Results
 
@@ -144,15 +144,16 @@ model/ holds a real-number SystemVerilog model of the whole filter, one module a
 
 ![tobiq_integrator](doc/tobiq_integrator.png)
 
-tobiq_integrator places tobiq_ota under the left edge of tobiq_capbank, with 4 units of MIM from IB to VDD to its right, and joins them with hand-drawn wires. Each cell is one Magic Tcl script in layout/, built from the kit's device generators.
+tobiq_integrator places tobiq_ota under the left edge of tobiq_capbank, with 4 units of MIM from IB to VDD to its right, and joins them with hand-drawn wires. tobiq_trimbuf sits left of the bank's hold resistor, with one slice for each trim bit at the pitch of the bank's gate lines, so that each output runs straight onto its gate line on metal1. Its supply, VMID, EN and ENB come up the left edge, well away from VG. Each cell is one Magic Tcl script in layout/, built from the kit's device generators.
 
 | Cell | Matching | Area |
 |---|---|---|
 | tobiq_ota | Input pair common-centroid (ABBA/BAAB), mirrors and the degeneration resistors XR3 and XR4 interdigitated with dummies at both ends | 7,853 um^2 |
 | tobiq_capbank | C0 and the bank as one array of unit MIM capacitors (18.55 um square) in a ring of dummies, the switches in one deep n-well, the hold resistor between two dummies | 36,185 um^2 |
-| tobiq_integrator | The two cells above | 59,831 um^2 (249.6 x 239.7 um) |
+| tobiq_trimbuf | Four identical slices stacked 4 um apart, each device in its own guard ring, one n-well over every pfet, the rails on metal3 across the slices | 336 um^2 (19.8 x 17.0 um) |
+| tobiq_integrator | The three cells above | 65,384 um^2 (270.6 x 241.6 um) |
 
-The areas are those of `signoff run signoff/tobiq_a1.toml` on commit 72ef245, which ended in SIGNOFF PASS with `pm_a1_drawn` at 64.3 degrees (worst, ff_1v62_85C, extracted).
+The areas are those of `signoff run signoff/tobiq_a1.toml` on commit da982ea, which ended in SIGNOFF PASS with `pm_a1_drawn` at 64.4 degrees (worst, ff_1v62_85C, extracted).
 
 ## Ports
 
