@@ -24,6 +24,7 @@ device tobiq_capbank_hold sky130_fd_pr__pfet_01v8_lvt w 1 l 0.35 guard 0
 device tobiq_capbank_mirror sky130_fd_pr__pfet_01v8 w 0.5 l 12 guard 1 viagl 100 viagr 100
 device tobiq_capbank_diode sky130_fd_pr__nfet_01v8 w 4 l 1 guard 1 viagl 100 viagr 100
 device tobiq_capbank_level sky130_fd_pr__pfet_01v8_lvt w 2 l 2 guard 1 viagl 100 viagr 100
+device tobiq_capbank_trickle sky130_fd_pr__pfet_01v8 w 0.42 l 20 guard 1 viagb 100
 device tobiq_capbank_resistor sky130_fd_pr__res_high_po_0p69 w 0.69 l 106.15 guard 0
 
 load tobiq_capbank -silent
@@ -222,6 +223,33 @@ rect m2 -45.5 19.6 -34.84 19.9
 rect m2 -35.16 19.6 -34.84 34.875
 via1 -35.0 34.875
 
+# trickle pair above the well bias, both rings on VDD
+# The rings' left sides stay on li so that WP can cross them on metal1. Their
+# wells end 4.7 um under the deep n-well, which needs 4.5 um from a VDD well.
+place tobiq_capbank_trickle -48.7 25.4
+place tobiq_capbank_trickle -48.7 28.0
+
+# VDD: up on metal2 to the lower ring, and the lower source to its ring
+via1 -46.5 13.85
+rect m2 -46.66 13.85 -46.34 24.36
+via1 -46.5 24.36
+rect m1 -38.67 25.19 -38.2 25.61
+rect m1 -38.44 24.4 -38.2 25.61
+
+# TRICKLE: lower drain to upper source on metal2
+via1 -58.845 25.4
+rect m2 -59.005 25.4 -58.685 28.0
+via1 -58.845 28.0
+
+# WELL: upper drain across to the WELL line on metal2
+via1 -38.555 28.0
+rect m2 -38.555 27.84 -36.84 28.16
+
+# WP: both gates out to the left edge on metal1
+rect m1 -60.0 25.815 -58.68 26.045
+rect m1 -60.0 27.355 -58.68 27.585
+rect m1 -60.0 25.815 -59.6 27.585
+
 puts "tobiq_capbank: placing the hold resistor"
 
 # hold resistor, two segments in series from HOLD to VMID, between two dummies
@@ -251,6 +279,7 @@ label_port VG m4 -4.8 100.0 -3.2 101.0
 label_port FB m5 176.0 72.7 177.0 74.3
 label_port VMID m1 -66.295 4.875 -65.705 5.5
 label_port IB m1 -40.0 10.455 -39.0 10.685
+label_port WP m1 -60.0 27.355 -59.6 27.585
 label_port VDD m1 -44.0 13.7 -42.0 14.0
 label_port VSS m1 -45.0 6.0 -43.0 6.5
 
