@@ -245,10 +245,15 @@ via1 -58.845 28.0
 via1 -38.555 28.0
 rect m2 -38.555 27.84 -36.84 28.16
 
-# WP: both gates out to the left edge on metal1
+# WP: the lower gate out to the left edge on metal1
 rect m1 -60.0 25.815 -58.68 26.045
-rect m1 -60.0 27.355 -58.68 27.585
-rect m1 -60.0 25.815 -59.6 27.585
+
+# VMID: the upper gate left and down on metal2 to the hold resistor's end
+rect m1 -61.16 27.355 -58.68 27.585
+via1 -61.0 27.47
+rect m2 -61.16 5.04 -60.84 27.63
+rect m2 -66.16 5.04 -60.84 5.36
+via1 -66.0 5.2
 
 puts "tobiq_capbank: placing the hold resistor"
 
@@ -279,7 +284,7 @@ label_port VG m4 -4.8 100.0 -3.2 101.0
 label_port FB m5 176.0 72.7 177.0 74.3
 label_port VMID m1 -66.295 4.875 -65.705 5.5
 label_port IB m1 -40.0 10.455 -39.0 10.685
-label_port WP m1 -60.0 27.355 -59.6 27.585
+label_port WP m1 -60.0 25.815 -59.6 26.045
 label_port VDD m1 -44.0 13.7 -42.0 14.0
 label_port VSS m1 -45.0 6.0 -43.0 6.5
 
