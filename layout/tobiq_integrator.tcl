@@ -145,6 +145,14 @@ foreach bit {0 1 2 3} {
     rect m1 [expr {$bufferX + 17.8}] [expr {$y + 0.66}] -59.8 [expr {$y + 0.935}]
 }
 
+# WP: across the hold resistor on metal1, down on metal2 to the bank's trickle gate
+set y [expr {$bufferY + 16.85}]
+rect m1 [expr {$bufferX + 17.8}] [expr {$y - 0.14}] -61.74 [expr {$y + 0.135}]
+via1 -61.9 $y
+rect m2 -62.06 25.77 -61.74 [expr {$y + 0.16}]
+via1 -61.9 25.93
+rect m1 -62.06 25.815 -59.8 26.045
+
 # VDD: down and across on metal4 to the well bias's VDD line
 set x [buffer VDD]
 wire m3 $x $bottom $x -1.0

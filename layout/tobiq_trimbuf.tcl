@@ -114,8 +114,55 @@ for {set bit 0} {$bit < 4} {incr bit} {
     drop VMID [expr {$y + 1.05}]
 }
 
+# Well trickle gate above the bits, XWE and XWK placed as a slice's XE*P and XK*
+# with WP carried from XWE's drain on metal2 to the output like Y
+set y 17.0
+puts "tobiq_trimbuf: placing the well trickle gate"
+place tobiq_trimbuf_enable_p $x(enable_p) $y
+place tobiq_trimbuf_park $x(park) $y
+set low [expr {$y - 0.29}]
+set high [expr {$y - 0.015}]
+set bar [expr {$y - 0.1525}]
+rect m1 [expr {$gap(vdd) - 0.2}] $low [expr {$x(enable_p) - 0.53}] $high
+rect m1 [expr {$x(enable_p) + 0.53}] $low [expr {$gap(y) + 0.16}] $high
+rect m1 [expr {$gap(vmid) - 0.16}] $low [expr {$x(park) - 0.28}] $high
+rect m1 [expr {$x(park) + 0.28}] $low $right $high
+
+# VSS along the park device's ring
+rect m1 [expr {$x(enable_p) + 1.19}] [expr {$y - 0.955}] [expr {$x(park) + 0.94}] [expr {$y - 0.725}]
+via1 $gap(q) [expr {$y - 0.84}]
+rect m2 [expr {$gap(q) - 0.16}] [expr {$y - 1.35}] [expr {$gap(q) + 0.16}] [expr {$y - 0.84}]
+drop VSS [expr {$y - 1.35}]
+
+# VDD to XWE's source and ring
+rect m1 [expr {$gap(vdd) - 0.2}] $low [expr {$gap(vdd) + 0.2}] [expr {$y + 0.98}]
+rect m1 [expr {$gap(vdd) - 0.2}] [expr {$y + 0.75}] [expr {$x(enable_p) - 1.19}] [expr {$y + 0.98}]
+via1 $gap(vdd) [expr {$y + 0.865}]
+rect m2 [expr {$gap(vdd) - 0.16}] [expr {$y + 0.865}] [expr {$gap(vdd) + 0.16}] [expr {$y + 1.75}]
+drop VDD [expr {$y + 1.75}]
+
+# WP from XWE's drain to the output
+via1 $gap(y) $bar
+via1 [expr {$right - 0.5}] $bar
+rect m2 [expr {$gap(y) - 0.16}] [expr {$y - 0.3125}] [expr {$right - 0.34}] [expr {$y + 0.0075}]
+
+# ENB to both gates
+via1 $x(enable_p) [expr {$y + 0.40}]
+via1 $x(park) [expr {$y + 0.40}]
+foreach name {enable_p park} {
+    rect m2 [expr {$x($name) - 0.16}] [expr {$y + 0.40}] [expr {$x($name) + 0.16}] [expr {$y + 1.91}]
+}
+rect m2 [expr {$x(enable_p) - 0.16}] [expr {$y + 1.59}] [expr {$x(park) + 0.16}] [expr {$y + 1.91}]
+drop ENB [expr {$y + 1.75}]
+
+# VMID to XWK's source
+rect m1 [expr {$gap(vmid) - 0.16}] $low [expr {$gap(vmid) + 0.16}] [expr {$y + 0.71}]
+via1 $gap(vmid) [expr {$y + 0.55}]
+rect m2 [expr {$gap(vmid) - 0.16}] [expr {$y + 0.55}] [expr {$gap(vmid) + 0.16}] [expr {$y + 1.05}]
+drop VMID [expr {$y + 1.05}]
+
 # one n-well over every pfet of every slice
-rect nwell [expr {$x(in_p) - 1.23}] -0.29 [expr {$x(drive_p) + 1.055}] 14.39
+rect nwell [expr {$x(in_p) - 1.23}] -0.29 [expr {$x(drive_p) + 1.055}] 18.39
 
 # draw the rails from the bottom edge over every via they take
 dict for {net ys} $reach {
@@ -132,6 +179,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     set y [expr {4.0 * $bit + 0.95}]
     label_port Y$bit m1 [expr {$right - 0.4}] [expr {$y - 0.29}] $right [expr {$y - 0.015}]
 }
+label_port WP m1 [expr {$right - 0.4}] 16.71 $right 16.985
 foreach net {VMID EN ENB VDD VSS} {
     set position [dict get $rail $net]
     label_port $net m3 [expr {$position - 0.2}] -2.0 [expr {$position + 0.2}] -1.6
