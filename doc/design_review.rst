@@ -324,6 +324,69 @@ review, "Review of the signed-off filter". Rows named here are rows of
      - Cases ``make-*-without-run`` and ``budget-without-run`` in
        ``tests/make.test``.
 
+Review of the power-down pin
+----------------------------
+
+The filter with EN, signed off with A1 and A2 extracted, was driven through
+the power-down cases that a chip gives it and read once more at limits and
+mode changes. The failing cases are those of the Tobiq design review,
+"Review of the power-down pin". Rows named here are rows of
+``signoff/tobiq.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The trim pins drove the switch gates directly, so a register on a
+       lower supply starved the on switches. At ff_1v98_0C a pin high of
+       1.62 V gave Q of 1.73 and -0.99 dB.
+     - serious
+     - Each trim bit passes through a static buffer on VDD inside
+       tobiq_integrator (cell tobiq_trimbuf), so the gates swing VSS to
+       VDD. The buffer's input pfet stays off with 0.36 V of Vsg, and
+       its output stage is disabled with EN low.
+     - Rows ``q_pins`` and ``gain_pins`` at ff_1v98_0C (bench ``ac``,
+       trim pins high at 1.62 V from a source of their own) and
+       ``pd_current_pins`` at every corner (bench ``powerdown``, a second
+       filter on 1.98 V with its pins and EN at 1.62 V); the crossing
+       ss_1v98_0C_rc_low in ``make crossings``.
+   * - V2
+     - The application circuit fed VDD/2 to the VMID buffer, which the
+       datasheet's own VMID table forbids.
+     - minor
+     - The application circuit draws a first-order low-pass at 122 Hz
+       ahead of the buffer, and the VMID section prints ``psrr_vmid``
+       beside the ripple lines it must meet.
+     - The datasheet, from the psrr bench of the signoff run.
+   * - V3
+     - With EN low the bank's wells lost their bias. NW rose towards VDD
+       and WELL fell towards VSS, so an on hold pfet and the wells' own
+       bias devices came to see more than 1.8 V at a 1.98 V supply.
+     - minor
+     - With EN low the buffers park every bank gate line at VMID, and a
+       trickle from VDD, gated by the buffer cell and limited by a pfet on
+       VMID, keeps WELL above 0.18 V and NW below 1.8 V at 1.98 V.
+     - Row ``overload_swing`` at every corner, whose bench now checks
+       three times full scale running and then for 1.1 ms with EN low,
+       and prints the wells' levels 1 ms after EN falls; rows
+       ``pd_current`` and ``pd_current_tt``.
+   * - V4
+     - The datasheet gave no output swing, so neither its dynamic range
+       nor its figure of merit could be compared.
+     - minor
+     - An own row on THD at 300 mV rms, and records of the output level
+       at -60 dB and at 1% THD at every corner on the transistors, with
+       the dynamic range and P/(2 f0 DR) beside them.
+     - Row ``thd_300`` (bench ``swing``) at every corner; ``make
+       records`` (bench ``swingsearch``) and the datasheet's output swing
+       section.
+
 Model
 -----
 
