@@ -3,11 +3,12 @@
 source [file join [file dirname [info script]] .. tcl tobiq.tcl]
 
 # Return {path model} of every transistor under a cell, the trim bank, the
-# drawn dummies (drain and source on one net, so vds is zero) and the
-# power-down switches (gate on EN or ENB, off at the idle point) left out.
-# A flat extracted integrator holds the bank's devices too, and each of them
-# has a terminal on the bank's isolated wells (well, nw, or xbank_well once
-# extraction flattens the names), so those are dropped.
+# trim buffers, the drawn dummies (drain and source on one net, so vds is
+# zero) and the power-down switches (gate on EN or ENB, off at the idle point)
+# left out. A flat extracted integrator holds the bank's and the buffers'
+# devices too. Each bank device has a terminal on the bank's wells or its
+# trickle node (well, nw, trickle, or xbank_well once extraction flattens the
+# names), and each buffer device on a net of XBUF (xbuf_n0) or a trim pin.
 proc transistors {text cell prefix} {
     set found {}
     foreach words [lindex [::tobiq::subckt $text $cell] 1] {
@@ -21,13 +22,15 @@ proc transistors {text cell prefix} {
             if {[lindex $nets 0] eq [lindex $nets 2] || [regexp {(^|[/._])enb?$} [lindex $nets 1]]} {
                 continue
             }
-            if {[lsearch -regexp $nets {(^|[/._])(well|nw)$}] < 0} {
+            if {[lsearch -regexp $nets {(^|[/._])(well|nw|trickle)$}] < 0
+                && [lsearch -regexp $nets {^xbuf[/._]}] < 0
+                && ![regexp {^t[0-3]$} [lindex $nets 1]]} {
                 lappend found $prefix.[lindex $words 0] $model
             }
             continue
         }
         set child [lindex [lsearch -all -inline -not -glob $words *=*] end]
-        if {$child ne "tobiq_capbank" && [regexp -nocase -line "^\\s*\\.subckt\\s+$child\\s" $text]} {
+        if {$child ni {tobiq_capbank tobiq_trimbuf} && [regexp -nocase -line "^\\s*\\.subckt\\s+$child\\s" $text]} {
             lappend found {*}[transistors $text $child $prefix.[lindex $words 0]]
         }
     }
