@@ -134,6 +134,7 @@ proc resolve {net levels} {
 
     # junction margin is the least reverse bias, terminal margin what is left of the rating
     set worst {}
+    set state_worst [dict create]
     foreach {state start end} $windows {
         foreach check $checks {
             lassign $check kind label x y
@@ -155,6 +156,9 @@ proc resolve {net levels} {
                 error "no time point of the $state window"
             }
             dict set least_of $kind $label $least
+            if {![dict exists $state_worst $state] || $least < [dict get $state_worst $state]} {
+                dict set state_worst $state $least
+            }
             if {$worst eq {} || $least < [lindex $worst 2]} {
                 set worst [list $kind $label $least $state]
             }
@@ -193,5 +197,8 @@ proc resolve {net levels} {
     ::tobiq::figure well_pd_v [tcl::mathfunc::min {*}[dict get $wells well]]
     ::tobiq::figure nw_pd_v [tcl::mathfunc::max {*}[dict get $wells nw]]
     puts "worst: [lindex $worst 0] of [lindex $worst 1] with [lindex $worst 3]"
+    dict for {state least} $state_worst {
+        ::tobiq::figure margin_${state}_mv [expr {$least * 1e3}]
+    }
     ::tobiq::figure margin_mv [expr {[lindex $worst 2] * 1e3}]
 }
