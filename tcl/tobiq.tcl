@@ -145,9 +145,44 @@ proc ::tobiq::run_deck {name title fixture control raws {top {}}} {
     ::spice::run $name $text $raws
 }
 
-# Input amplitude that gives 200 mV rms at OUT at 20 kHz after trim.
-proc ::tobiq::full_scale_input {result} {
-    expr {0.2 * sqrt(2.0) / [dict get $result figures gain_20k]}
+# Input amplitude that gives an rms level at OUT at 20 kHz after trim, by the
+# small-signal gain, full scale (200 mV) unless given.
+proc ::tobiq::full_scale_input {result {rms 0.2}} {
+    expr {$rms * sqrt(2.0) / [dict get $result figures gain_20k]}
+}
+
+# Run a 20 kHz tone for an rms level at OUT after trim, and return its THD and
+# the level that OUT reached. THD is taken over two windows of ten periods,
+# from 1.0 and 1.6 ms, once the supply ramp and the filter have settled, and
+# the two must agree within 1 dB.
+proc ::tobiq::tone_thd {result rms name} {
+    set n [dict get $result n]
+    set amplitude [full_scale_input $result $rms]
+    run_deck $name "Tobiq distortion at trim step $n, [format %.1f [expr {$rms * 1e3}]] mV rms at OUT" \
+        [join [list [fixture $n ramp "VSIG sig vref SIN(0 $amplitude 20k)"] ".option method=gear reltol=1e-4"] \n] \
+        [list "tran 50n 2.1m 0 50n uic" "write $name.raw v(out) v(in)"] $name.raw
+
+    # compare the two windows
+    set plot [::spice::plot $name.raw]
+    set times [::raw::vector $plot time]
+    set early [::measure::thd $times [::raw::vector $plot v(out)] 20e3 1.0e-3 10]
+    set late [::measure::thd $times [::raw::vector $plot v(out)] 20e3 1.6e-3 10]
+    set level [expr {[dict get $late fundamental] / sqrt(2.0) * 1e3}]
+    puts [format "%s: %.1f mV rms at OUT, THD %.2f dB from 1.0 ms, %.2f dB from 1.6 ms" \
+        $name $level [dict get $early thd_db] [dict get $late thd_db]]
+    if {abs([dict get $late thd_db] - [dict get $early thd_db]) > 1.0} {
+        error [format "THD moved from %.2f to %.2f dB between the windows at %.1f mV rms, so the output has not settled" \
+            [dict get $early thd_db] [dict get $late thd_db] $level]
+    }
+    dict create thd_db [dict get $late thd_db] thd_early_db [dict get $early thd_db] out_mvrms $level
+}
+
+# Trim, run one tone at an rms level at OUT and print its figures.
+proc ::tobiq::thd_bench {name rms} {
+    set figures [tone_thd [trim] $rms $name]
+    foreach figure {thd_early_db thd_db out_mvrms} {
+        figure $figure [dict get $figures $figure]
+    }
 }
 
 # Run an AC sweep at step n and measure the bandpass at OUT against IN.
