@@ -8,8 +8,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF := signoff
 JOBS ?= $(shell nproc)
 RUN := build/signoff/tobiq
+RECORDS := build/records
+RECORD_JOBS ?= $(shell echo $$(( $(JOBS) < 5 ? $(JOBS) : 5 )))
+STAMP := { git rev-parse --short HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } 2>/dev/null | paste -sd' '
 
-.PHONY: all corner have-run sim trim test check signoff results budget layout lvs pex plot model-check records datasheet crossings
+# Benches that make sim leaves out: the swing search takes a quarter of an
+# hour a corner, and make records runs it.
+SIM_BENCHES := tclsh tcl/config.tcl benches $(CONFIG) | grep -vx -e swingsearch
+
+.PHONY: all corner have-run sim trim test check signoff results budget layout lvs pex plot model-check swing-records records datasheet crossings
 
 all: check
 
@@ -18,14 +25,14 @@ all: check
 corner:
 	@tclsh tcl/config.tcl corners $(CONFIG) $(CORNER)
 
-# Run every bench of the configuration once at one corner, without mismatch
-# samples, up to JOBS benches side by side. Each bench's output is printed
-# whole when it ends.
+# Run every bench of the configuration but swingsearch once at one corner,
+# without mismatch samples, up to JOBS benches side by side. Each bench's
+# output is printed whole when it ends.
 sim: corner layout
 	@rm -rf build/sim/$(CORNER)
 	@mkdir -p build/sim/$(CORNER)
-	@echo "== make sim: $$(tclsh tcl/config.tcl benches $(CONFIG) | wc -l) benches at $(CORNER), $(JOBS) at a time"
-	@tclsh tcl/config.tcl benches $(CONFIG) | xargs -P $(JOBS) -I BENCH sh -c \
+	@echo "== make sim: $$($(SIM_BENCHES) | wc -l) benches at $(CORNER), $(JOBS) at a time"
+	@$(SIM_BENCHES) | xargs -P $(JOBS) -I BENCH sh -c \
 		'log=build/sim/$(CORNER)/BENCH.log; \
 		if $(SIGNOFF) sim $(CONFIG) BENCH --corner $(CORNER) --samples 0 >$$log 2>&1; then result=passed; \
 		else result=failed; touch build/sim/$(CORNER)/BENCH.failed; fi; \
@@ -48,7 +55,7 @@ check: test layout signoff
 signoff:
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		stamp=$$({ git rev-parse --short HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } 2>/dev/null | paste -sd' '); \
+		stamp=$$($(STAMP)); \
 		$(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 		echo "$$stamp" > build/signoff/$$(basename $$config .toml).commit; \
 	done
@@ -61,8 +68,31 @@ model-check:
 have-run:
 	@test -f $(RUN)/report.json || { echo "make: no signoff run in $(RUN); run make check first" >&2; exit 1; }
 
-# Records too long for CI, on the model fitted in the last signoff run.
-records: have-run
+# Search the output level at -60 dB and at 1% THD on the transistors at
+# every corner, up to RECORD_JOBS corners side by side. Each corner's log and
+# run stay in build/records/CORNER. A corner that fails or prints no level
+# fails the target.
+swing-records: layout
+	@mkdir -p $(RECORDS)
+	@tclsh tcl/config.tcl corners $(CONFIG) > $(RECORDS)/corners
+	@$(STAMP) > $(RECORDS)/swingsearch.commit
+	@echo "== make swing-records: swingsearch at $$(wc -l < $(RECORDS)/corners) corners, $(RECORD_JOBS) at a time"
+	@xargs -P $(RECORD_JOBS) -I CORNER sh -c \
+		'folder=$(RECORDS)/CORNER; figures=$$folder/swingsearch/spec/swingsearch/CORNER/command.log; \
+		mkdir -p $$folder; rm -f $$folder/swingsearch.passed; \
+		if $(SIGNOFF) sim $(CONFIG) swingsearch --corner CORNER --samples 0 --out $$folder/swingsearch >$$folder/swingsearch.log 2>&1 \
+			&& grep -Eq "^level_60db_mvrms = [0-9]" $$figures && grep -Eq "^level_1pct_mvrms = [0-9]" $$figures; \
+		then result=passed; touch $$folder/swingsearch.passed; else result=failed; fi; \
+		{ echo "== swingsearch at CORNER: $$result"; cat $$folder/swingsearch.log; } | flock $(RECORDS) cat' < $(RECORDS)/corners
+	@failed=$$(for corner in $$(cat $(RECORDS)/corners); do \
+		test -f $(RECORDS)/$$corner/swingsearch.passed || echo $$corner; done | paste -sd' '); \
+	if [ -n "$$failed" ]; then echo "make swing-records: failed or printed no level at $$failed" >&2; exit 1; fi; \
+	echo "make swing-records: both levels found at every corner"
+
+# Records too long for CI: the swing search, and the model fitted in the last
+# signoff run. have-run comes first, so that a missing run stops make before
+# the search.
+records: have-run swing-records
 	tclsh tcl/modelcheck.tcl records build/signoff/tobiq build/records
 
 # Print the error budget against the last signoff run.

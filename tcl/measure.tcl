@@ -304,6 +304,76 @@ proc ::measure::thd {times values frequency start periods {count 7}} {
     dict create thd_db [expr {10.0 * log10($power) - [db $fundamental]}] fundamental $fundamental
 }
 
+# Output level at which THD reaches a target in dB, by regula falsi with the
+# Illinois step on THD against the log of the level, between a low and a high
+# level that bracket the target. measure is a command prefix called with a
+# level that returns the level reached and its THD in dB. The search ends at
+# the first point within tolerance dB of the target, and fails after count
+# calls. Returns the level reached there, its THD, the level asked and the calls.
+proc ::measure::level_at {measure target low high {count 12} {tolerance 0.5}} {
+    foreach {name value} [list target $target low $low high $high tolerance $tolerance] {
+        if {![string is double -strict $value]} {
+            error "level search needs a number as $name, not '$value'"
+        }
+    }
+    if {$low <= 0 || $high <= $low || $tolerance <= 0} {
+        error "level search needs 0 < low < high and a positive tolerance, got $low, $high and $tolerance"
+    }
+    if {![string is integer -strict $count] || $count < 2} {
+        error "level search needs a count of 2 or more, not '$count'"
+    }
+
+    # measure the bracket
+    set points [list [LevelPoint $measure $low] [LevelPoint $measure $high]]
+    lassign [lindex $points 0] a - thdLow
+    lassign [lindex $points 1] b - thdHigh
+    set fa [expr {$thdLow - $target}]
+    set fb [expr {$thdHigh - $target}]
+    if {$fa > $tolerance} {
+        error [format "THD is already %.2f dB at the lowest level, above the target of %.2f dB" $thdLow $target]
+    }
+    if {$fb < -$tolerance} {
+        error [format "THD never reaches %.2f dB, only %.2f dB at the highest level" $target $thdHigh]
+    }
+
+    # close in on the target
+    while {1} {
+        set nearest [lindex [lsort -real -index 3 [lmap point $points {
+            linsert $point end [expr {abs([lindex $point 2] - $target)}]
+        }]] 0]
+        if {[lindex $nearest 3] <= $tolerance} {
+            lassign $nearest x level thd
+            return [dict create level $level thd_db $thd asked [expr {exp($x)}] calls [llength $points]]
+        }
+        if {[llength $points] >= $count} {
+            error [format "THD came no nearer than %.2f dB to %.2f dB in %d calls" [lindex $nearest 3] $target $count]
+        }
+        set c [expr {$b - $fb * ($b - $a) / ($fb - $fa)}]
+        set point [LevelPoint $measure [expr {exp($c)}]]
+        lappend points $point
+        set fc [expr {[lindex $point 2] - $target}]
+        if {$fc * $fb < 0} {
+            set a $b
+            set fa $fb
+        } else {
+            set fa [expr {$fa / 2.0}]
+        }
+        set b $c
+        set fb $fc
+    }
+}
+
+# One point of the level search, as {log of the level asked, level reached, THD}.
+proc ::measure::LevelPoint {measure level} {
+    set answer [{*}$measure $level]
+    if {[catch {lassign $answer reached thd; llength $answer} size] || $size != 2
+            || ![string is double -strict $reached] || ![string is double -strict $thd]
+            || [catch {expr {$reached > 0 && $reached < Inf && abs($thd) < Inf}} valid] || !$valid} {
+        error "level search got '$answer' at $level, not a level and a THD"
+    }
+    list [expr {log($level)}] $reached $thd
+}
+
 # Time from start until a tone's amplitude, taken by the DFT over one period
 # in windows every step seconds, stays within a relative tolerance of a
 # reference amplitude up to stop. The time runs to the end of the first window

@@ -90,3 +90,16 @@ test budget-without-run "the budget script itself stops with one line without a 
     set status [catch {exec tclsh [file join $root tcl budget.tcl] [file join [::tcltest::temporaryDirectory] no-run] 2>@1} output]
     list $status [string match "budget: no signoff run*" $output] [string match "*while executing*" $output]
 } -result {1 1 0}
+
+test make-swing-records-missing-level "make swing-records fails and names a corner that printed no 1% level" -setup {
+    set records [file join [::tcltest::temporaryDirectory] swing-records]
+    file delete -force $records
+} -body {
+    lassign [run_make swing-records CONFIG=tests/cases/config_swing.toml RECORDS=$records] status output
+    list [expr {$status != 0}] [string match "*== swingsearch at tt_1v80_27C: passed*" $output] \
+        [string match "*== swingsearch at ss_1v62_85C: passed*" $output] \
+        [regexp -line {^make swing-records: failed or printed no level at ss_1v62_85C$} $output] \
+        [file exists [file join $records tt_1v80_27C swingsearch.log]]
+} -cleanup {
+    file delete -force $records
+} -result {1 1 0 1 1}

@@ -168,6 +168,78 @@ test tone-amplitude {one tone among three at whole periods of the lowest} -body 
         [near [::measure::tone $times $values 80e3 5e3 0 4] 0.05 0.005]
 } -result {1 1}
 
+# THD in dB of a stage with a weak second-order term and a hard clip, at an rms level.
+proc clipping_thd {clip level} {
+    expr {10.0 * log10(1e-8 * ($level / 0.1) ** 2 + 1e-4 * ($level / $clip) ** 40)}
+}
+
+# Level at which that curve crosses a THD, by plain bisection.
+proc clipping_level {clip target} {
+    set low 1e-3
+    set high 10.0
+    for {set i 0} {$i < 100} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[clipping_thd $clip $middle] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+test level-known {levels at -60 dB and 1% THD within 1%, the THD within 0.5 dB} -body {
+    set measure {apply {{level} {list $level [clipping_thd 0.4 $level]}}}
+    set result {}
+    foreach target {-60 -40} {
+        set found [::measure::level_at $measure $target 0.2 0.8]
+        lappend result [near [dict get $found level] [clipping_level 0.4 $target] 0.01] \
+            [expr {abs([dict get $found thd_db] - $target) <= 0.5}]
+    }
+    return $result
+} -result {1 1 1 1}
+
+test level-factor-two {a clip twice as high is told apart} -body {
+    set found [::measure::level_at {apply {{level} {list $level [clipping_thd 0.8 $level]}}} -60 0.2 2.0]
+    list [near [dict get $found level] [clipping_level 0.4 -60] 0.01] [near [dict get $found level] [clipping_level 0.8 -60] 0.01]
+} -result {0 1}
+
+test level-reached {the level reached is returned, beside the level asked} -body {
+    set found [::measure::level_at {apply {{level} {list [expr {0.9 * $level}] [clipping_thd 0.4 $level]}}} -60 0.2 0.8]
+    set exact [clipping_level 0.4 -60]
+    list [near [dict get $found level] [expr {0.9 * $exact}] 0.01] [near [dict get $found asked] $exact 0.01]
+} -result {1 1}
+
+test level-never {a curve that stays below the target is an error} -body {
+    ::measure::level_at {apply {{level} {list $level [expr {min(-50.0, [clipping_thd 0.4 $level])}]}}} -40 0.2 0.8
+} -returnCodes error -match glob -result {*never reaches -40.00 dB*}
+
+test level-above {a curve already above the target at the low level is an error} -body {
+    ::measure::level_at {apply {{level} {list $level [clipping_thd 0.1 $level]}}} -60 0.2 0.8
+} -returnCodes error -match glob -result {*already*}
+
+test level-count {the search stops at its count of calls} -setup {
+    set ::calls 0
+} -body {
+    set status [catch {::measure::level_at {apply {{level} {incr ::calls; list $level [clipping_thd 0.4 $level]}}} -60 0.2 0.8 3 1e-6} message]
+    list $status [string match "*in 3 calls*" $message] $::calls
+} -result {1 1 3}
+
+test level-garbled {a measurement that is no level and THD is an error} -body {
+    set result {}
+    foreach answer {garbled {0.3} {0.3 -60 1} {-0.3 -60} {0.3 nan} "\{0.3 -60"} {
+        lappend result [catch {::measure::level_at [list apply {{answer level} {return $answer}} $answer] -60 0.2 0.8} message] \
+            [string match "*not a level and a THD*" $message]
+    }
+    return $result
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test level-bad-bracket {levels out of order, or no number, are an error} -body {
+    set measure {apply {{level} {list $level [clipping_thd 0.4 $level]}}}
+    list [catch {::measure::level_at $measure -60 0.8 0.2}] [catch {::measure::level_at $measure -60 0 0.8}] \
+        [catch {::measure::level_at $measure minus60 0.2 0.8}] [catch {::measure::level_at $measure -60 0.2 0.8 1}]
+} -result {1 1 1 1}
+
 test noise-white {white noise integrates to density times the root of the band} -body {
     set freqs [log_sweep 10 1e6 50]
     set noise [::measure::integrated_noise $freqs [lrepeat [llength $freqs] 10e-9] 100 200e3]

@@ -106,7 +106,7 @@ Run every bench once at one corner:
 make sim CORNER=ss_1v62_85C
 ```
 
-`make sim` draws the layout first, then runs the benches of signoff/tobiq.toml side by side without mismatch samples, one ngspice thread each and at most one bench per core (`JOBS`, the core count by default), and prints each bench's result as it ends. On this 8-core machine `make sim CORNER=tt_1v80_27C` took 3 min 53 s on commit 3de83d8, about a quarter of the 16 min 2 s that the whole five-corner `signoff run signoff/tobiq.toml` took on commit 72ef245, with the same filter, both measured on the same machine within the hour. At that corner it ends with psrr failed, the unmet row of `signoff/pending`.
+`make sim` draws the layout first, then runs the benches of signoff/tobiq.toml but swingsearch side by side without mismatch samples, one ngspice thread each and at most one bench per core (`JOBS`, the core count by default), and prints each bench's result as it ends. On this 8-core machine `make sim CORNER=tt_1v80_27C` took 3 min 53 s on commit 3de83d8, about a quarter of the 16 min 2 s that the whole five-corner `signoff run signoff/tobiq.toml` took on commit 72ef245, with the same filter, both measured on the same machine within the hour. At that corner it ends with psrr failed, the unmet row of `signoff/pending`.
 
 Run the measurement tests and then `signoff run` on every configuration, as CI does:
 
@@ -130,9 +130,11 @@ After `make check`, these commands work from the last run and the model:
 ```
 make budget        # the error budget against the last signoff run
 make model-check   # the model fitted at every corner, its f0 against the transistors'
-make records       # the model over the whole trim range and against amplitude
+make records       # the output swing on the transistors, and the model over the whole trim range and against amplitude
 make datasheet     # doc/datasheet.md and its plots
 ```
+
+`make swing-records` runs the transistor part of `make records` alone and needs no signoff run. At every corner the `swingsearch` bench trims once, then searches the output level at OUT at which the THD of a 20 kHz tone reaches -60 dB and 1% (-40 dB), by regula falsi on the log of the level, to within 0.5 dB of THD and in at most 12 transients for each level. Each transient takes about a minute, so a corner takes about a quarter of an hour. The corners run side by side, at most five and no more than `JOBS` at once, and their logs stay in build/records/CORNER/. The target fails when a corner fails or prints no level. No row judges this bench, so `signoff run` and `make sim` leave it out. The datasheet gives both levels with the dynamic range and the figure of merit of each corner.
 
 `make test` runs the measurement tests alone (`tclsh tests/all.tcl`). `make trim CORNER=ff_1v98_0C` prints the trim step and codes that the production search chooses and the f0 they give. `make results` copies the figures of the last `signoff run` into the table above.
 
@@ -170,7 +172,7 @@ The areas are those of `signoff run signoff/tobiq_a1.toml` on commit 72ef245, wh
 
 The trim is done once in production. A code may still change while the filter runs: the off plates are held at VMID, where an on plate sits, so a change of TA by one code at full scale moves OUT by 26.2 mV at tt_1v80_27C and 32.3 mV at ss_1v62_85C, and OUT is back within 1% of full scale after 60.2 and 63.2 us (`signoff sim signoff/tobiq.toml trimstep`, A1, A2 and A3's OTA extracted). No row judges this bench, so `signoff run` leaves it out. The search steps n from 0 to 30 and sets TA = ceil(n/2) and TB = floor(n/2), so each step adds half a bank unit to the integrating capacitance and lowers f0 by at most 3.4%. Because f0 falls monotonically with n, a binary search brackets 20 kHz, and both neighbours of the bracket are measured as well, clamped at n = 0 and 30. The step whose f0 lies nearest 20 kHz is kept. f0 is the frequency of peak gain at OUT. The two codes differ by at most one bank unit, which moves Q by at most 3.4%.
 
-Every trimmed bench (ac, noise, thd, band, loop, sampled and tempco) runs this search first, in `tcl/trim.tcl`.
+Every trimmed bench (ac, noise, thd, swing, swingsearch, band, loop, sampled and tempco) runs this search first, in `tcl/trim.tcl`.
 
 ## ADC interface
 
@@ -182,7 +184,7 @@ The post-filter is sized for an ADC that samples its 5 pF capacitor at 400 kS/s,
 |---|---|
 | cells/ | One hand-written SPICE subcircuit a file: the leaf cells tobiq_bias, tobiq_ota, tobiq_capbank and tobiq_postfilter, and the levels above them (tobiq_integrator, tobiq_inverter and the top cell tobiq) |
 | bench/ | Testbenches. The trimmed ones are Tcl commands that write and run their own decks, and power and the start-up benches are plain ngspice decks. |
-| tcl/ | The measurement library: raw-file reader, bandpass, loop gain, THD, noise, power, worst-corner pick and the trim search |
+| tcl/ | The measurement library: raw-file reader, bandpass, loop gain, THD and the output level search, noise, power, worst-corner pick and the trim search |
 | model/ | The real-number SystemVerilog model and its testbench |
 | tests/ | tcltest cases for the library, with the inputs that the project writes in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | The configurations (the filter, and the drawn A1 alone), the locked limits and the pending list |
