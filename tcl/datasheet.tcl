@@ -76,6 +76,61 @@ foreach corner $corners {
     lappend vmid_20k [dict get $psrr vmid_rejection_20k_db]
     lappend vmid_400k [dict get $psrr vmid_rejection_400k_db]
 }
+
+# output swing from the records, against the noise, power and f0 of the run
+set records_run [::run::records_name $records]
+set noise [::run::row_values $rows noise_corners]
+set power [::run::row_values $rows power_corners]
+set centre [::run::row_values $rows f0]
+foreach {name unit} {noise_corners uV power_corners uW f0 kHz} {
+    foreach record $rows {
+        if {[lindex $record 0] eq $name && [lindex $record 3] ne $unit} {
+            error "row $name is in [lindex $record 3] in the run, not in $unit"
+        }
+    }
+}
+set swing {}
+set records_cells {}
+foreach corner $corners {
+    set search [file join $records $corner swingsearch]
+    if {![file readable [file join $search spec swingsearch $corner command.log]]} {
+        error "no swing records at $corner in $search; run make records first"
+    }
+    set figures [::run::bench_figures $search swingsearch $corner]
+    foreach name {level_60db_mvrms thd_60db_db level_1pct_mvrms thd_1pct_db} {
+        if {![dict exists $figures $name]} {
+            error "the swing records at $corner hold no $name"
+        }
+    }
+    lappend records_cells {*}[::run::extracted_cells $search swingsearch]
+    foreach values [list $noise $power $centre] {
+        if {![dict exists $values $corner]} {
+            error "the run has no noise, power or f0 at $corner"
+        }
+    }
+    set line "| $corner"
+    set ranges {}
+    set merits {}
+    foreach label {60db 1pct} {
+        set level [dict get $figures level_${label}_mvrms]
+        set range [expr {20.0 * log10($level * 1e3 / [dict get $noise $corner])}]
+        set merit [expr {[dict get $power $corner] * 1e-6 / (2.0 * [dict get $centre $corner] * 1e3 * pow(10.0, $range / 10.0))}]
+        append line [format " | %.1f | %.2f" $level [dict get $figures thd_${label}_db]]
+        lappend ranges [format %.1f $range]
+        lappend merits [format %.2e $merit]
+    }
+    append line [format " | %.1f | %s | %.1f | %.2f | %s |" [dict get $noise $corner] [join $ranges " | "] \
+        [dict get $power $corner] [dict get $centre $corner] [join $merits " | "]]
+    lappend swing $line
+}
+set swing_text [join $swing \n]
+set records_view [expr {$records_cells eq {} ? "schematic" : "extracted [join [lsort -unique $records_cells] {, }]"}]
+set run_cells {}
+foreach bench {noise power ac} {
+    lappend run_cells {*}[::run::extracted_cells $folder $bench]
+}
+set run_view [expr {$run_cells eq {} ? "schematic" : "extracted [join [lsort -unique $run_cells] {, }]"}]
+
 set vmid_noise [format %.2f $vmid_noise]
 set supply_ua [format %.0f [expr {$p_typ / 1.8}]]
 set power_round [format %.0f $p_typ]
@@ -209,7 +264,17 @@ Change the codes only while the input is quiet. The off plates are held at VMID,
 
 ![THD against output amplitude, model](plots/thd.png)
 
-The model's distortion comes from its OTAs' output limits alone, which are linear within 0.01% up to 30% of the way to a rail. On the transistors the THD at 200 mV rms is given in the results above.
+The model's distortion comes from its OTAs' output limits alone, which are linear within 0.01% up to 30% of the way to a rail. On the transistors the THD at 200 mV and at 300 mV rms is given in the results above, and the output swing below.
+
+## Output swing
+
+The filter is linear up to the OTAs' output limits and clips sharply beyond them. The table gives, at each corner, the output level at OUT at which the THD of a 20 kHz tone after the production trim reaches -60 dB and 1% (-40 dB), with the THD that the search reached there. `make records` finds each level by a search on the log of the level, within 0.5 dB of THD, on the transistors. The levels come from $records_run, with $records_view and the rest schematic. The output noise (100 Hz to 200 kHz, row noise_corners), the power (row power_corners) and f0 (row f0) come from $run, with $run_view and the rest schematic.
+
+The dynamic range (DR) is each level over the output noise of the same corner. The figure of merit is P/(2 f0 DR), in which DR is taken as a power ratio, 10^(DR/10). Size the ADC's input range from the level at -60 dB of the worst corner.
+
+| Corner | Level at -60 dB (mV rms) | THD reached (dB) | Level at 1% (mV rms) | THD reached (dB) | Noise (uV rms) | DR at -60 dB (dB) | DR at 1% (dB) | Power (uW) | f0 (kHz) | P/(2 f0 DR) at -60 dB (J) | P/(2 f0 DR) at 1% (J) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+$swing_text
 
 ## Power
 

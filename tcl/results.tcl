@@ -9,7 +9,9 @@
 
 package require csv
 package require json
-source [file join [file dirname [info script]] config.tcl]
+foreach library {config run} {
+    source [file join [file dirname [info script]] $library.tcl]
+}
 
 # Read a whole file.
 proc slurp {path} {
@@ -96,20 +98,6 @@ foreach row [::config::specs $config] {
     dict set rows [dict get $row name] $row
 }
 
-# Return the cells that a bench's runs simulated from their layout. signoff
-# calls a run schematic while any of its cells has no layout.
-proc extracted_cells {folder bench} {
-    set cells {}
-    foreach path [glob -nocomplain [file join $folder spec $bench * cells.spice]] {
-        foreach {- cell} [regexp -all -inline -line {^\* (\S+), extracted by Magic$} [slurp $path]] {
-            if {$cell ni $cells} {
-                lappend cells $cell
-            }
-        }
-    }
-    lsort $cells
-}
-
 # write the table
 # Name the commit that make signoff stamped beside the run, or else the
 # checkout's own.
@@ -150,7 +138,7 @@ foreach name $order {
     }
     set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
     set view [join [lsort -unique $views($name)] ", "]
-    set drawn [extracted_cells $folder [lindex [split [dict get $row figure] .] 0]]
+    set drawn [::run::extracted_cells $folder [lindex [split [dict get $row figure] .] 0]]
     if {$drawn ne {}} {
         set view "extracted [join $drawn {, }]"
     }

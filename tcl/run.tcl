@@ -69,10 +69,42 @@ proc ::run::name {folder} {
     if {![regexp {"verdict":\s*"(\w+)"} $report -> verdict]} {
         error "report.json holds no verdict"
     }
-    set text "signoff run of [clock format [file mtime [file join $folder report.json]] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
-    set stamp [file join [file dirname $folder] [file tail $folder].commit]
-    if {[file readable $stamp] && [string trim [slurp $stamp]] ne {}} {
-        append text " on commit [string trim [slurp $stamp]]"
-    }
+    set text "signoff run of [Time [file join $folder report.json]]"
+    append text [Commit [file join [file dirname $folder] [file tail $folder].commit]]
     append text ", SIGNOFF $verdict"
+}
+
+# Name of the swing records: their time and the commit that make stamped.
+proc ::run::records_name {records} {
+    set stamp [file join $records swingsearch.commit]
+    if {![file readable $stamp]} {
+        error "no $stamp; run make records first"
+    }
+    return "`make swing-records` of [Time $stamp][Commit $stamp]"
+}
+
+proc ::run::Time {path} {
+    return "[clock format [file mtime $path] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
+}
+
+# Words naming the commit in a stamp file, empty without one.
+proc ::run::Commit {stamp} {
+    if {[file readable $stamp] && [string trim [slurp $stamp]] ne {}} {
+        return " on commit [string trim [slurp $stamp]]"
+    }
+    return {}
+}
+
+# Cells that a bench's runs in a folder simulated from their layout. signoff
+# calls a run schematic while any of its cells has no layout.
+proc ::run::extracted_cells {folder bench} {
+    set cells {}
+    foreach path [glob -nocomplain [file join $folder spec $bench * cells.spice]] {
+        foreach {- cell} [regexp -all -inline -line {^\* (\S+), extracted by Magic$} [slurp $path]] {
+            if {$cell ni $cells} {
+                lappend cells $cell
+            }
+        }
+    }
+    lsort $cells
 }
