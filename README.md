@@ -134,7 +134,7 @@ make records       # the output swing on the transistors, and the model over the
 make datasheet     # doc/datasheet.md and its plots
 ```
 
-`make swing-records` runs the transistor part of `make records` alone and needs no signoff run. At every corner the `swingsearch` bench trims once, then searches the output level at OUT at which the THD of a 20 kHz tone reaches -60 dB and 1% (-40 dB), by regula falsi on the log of the level, to within 0.5 dB of THD and in at most 12 transients for each level. Each transient takes about a minute, so a corner takes about a quarter of an hour. The corners run side by side, at most five and no more than `JOBS` at once, and their logs stay in build/records/CORNER/. The target fails when a corner fails or prints no level. No row judges this bench, so `signoff run` and `make sim` leave it out. The datasheet gives both levels with the dynamic range and the figure of merit of each corner.
+`make swing-records` runs the transistor part of `make records` alone and needs no signoff run. At every corner the `swingsearch` bench trims once, then searches the output level at OUT at which the THD of a 20 kHz tone reaches -60 dB and 1% (-40 dB), by regula falsi on the log of the level, to within 0.5 dB of THD and in at most 12 transients for each level. Each transient takes about a minute, so a corner takes about a quarter of an hour. The corners run side by side, at most five and no more than `JOBS` at once, and their logs stay in build/records/CORNER/. `make swing-records JOBS=3` took 33 min 47 s on commit ee1275b on this machine, with 10 to 12 transients a corner. The target fails when a corner fails or prints no level. No row judges this bench, so `signoff run` and `make sim` leave it out. The datasheet gives both levels with the dynamic range and the figure of merit of each corner.
 
 `make test` runs the measurement tests alone (`tclsh tests/all.tcl`). `make trim CORNER=ff_1v98_0C` prints the trim step and codes that the production search chooses and the f0 they give. `make results` copies the figures of the last `signoff run` into the table above.
 
