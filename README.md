@@ -146,16 +146,16 @@ model/ holds a real-number SystemVerilog model of the whole filter, one module a
 
 ![tobiq_integrator](doc/tobiq_integrator.png)
 
-tobiq_integrator places tobiq_ota under the left edge of tobiq_capbank, with 4 units of MIM from IB to VDD to its right, and joins them with hand-drawn wires. tobiq_trimbuf sits left of the bank's hold resistor, with one slice for each trim bit at the pitch of the bank's gate lines, so that each output runs straight onto its gate line on metal1. Its supply, VMID, EN and ENB come up the left edge, well away from VG. Each cell is one Magic Tcl script in layout/, built from the kit's device generators.
+tobiq_integrator places tobiq_ota under the left edge of tobiq_capbank, with 4 units of MIM from IB to VDD to its right, and joins them with hand-drawn wires. tobiq_trimbuf sits left of the bank's hold resistor, with one slice for each trim bit at the pitch of the bank's gate lines, so that each output runs straight onto its gate line on metal1. A fifth slice above them drives WP, the gate of the bank's well trickle. Its supply, VMID, EN and ENB come up the left edge, well away from VG. Each cell is one Magic Tcl script in layout/, built from the kit's device generators.
 
 | Cell | Matching | Area |
 |---|---|---|
 | tobiq_ota | Input pair common-centroid (ABBA/BAAB), mirrors and the degeneration resistors XR3 and XR4 interdigitated with dummies at both ends | 7,853 um^2 |
 | tobiq_capbank | C0 and the bank as one array of unit MIM capacitors (18.55 um square) in a ring of dummies, the switches in one deep n-well, the hold resistor between two dummies | 36,185 um^2 |
-| tobiq_trimbuf | Four identical slices stacked 4 um apart, each device in its own guard ring, one n-well over every pfet, the rails on metal3 across the slices | 336 um^2 (19.8 x 17.0 um) |
+| tobiq_trimbuf | Four identical slices stacked 4 um apart and the WP slice above them, each device in its own guard ring, one n-well over every pfet, the rails on metal3 across the slices | 416 um^2 (19.8 x 21.0 um) |
 | tobiq_integrator | The three cells above | 65,384 um^2 (270.6 x 241.6 um) |
 
-The areas are those of `signoff run signoff/tobiq_a1.toml` on commit da982ea, which ended in SIGNOFF PASS with `pm_a1_drawn` at 64.4 degrees (worst, ff_1v62_85C, extracted).
+The areas are those of `signoff run signoff/tobiq_a1.toml` on commit ed7e129, which ended in SIGNOFF PASS with `pm_a1_drawn` at 64.36 degrees (worst, ff_1v62_85C, extracted).
 
 ## Ports
 
@@ -165,8 +165,8 @@ The areas are those of `signoff run signoff/tobiq_a1.toml` on commit da982ea, wh
 | VMID | input | Mid-supply reference, VDD/2, from the chip's buffer of 20 kOhm or less. Gates, resistors and, with EN low, the OTAs' output holds load it. |
 | IN | input | Signal, DC at VMID. The input resistance is R1, about 1 MOhm. |
 | OUT | output | Post-filter output into the ADC's 5 pF sampling capacitor |
-| TA[3:0] | input | A1's bank code, static, VDD and VSS levels, straight to the switch gates, from a register on a quiet supply |
-| TB[3:0] | input | A2's bank code, static, VDD and VSS levels, straight to the switch gates, from a register on a quiet supply |
+| TA[3:0] | input | A1's bank code, static, logic levels from any supply of 1.62 to 1.98 V. Each bit passes through a buffer on VDD inside tobiq_integrator, whose input draws only leakage with a 1.62 V high on a 1.98 V supply. |
+| TB[3:0] | input | A2's bank code, as TA |
 | EN | input | Enable, active high, VDD and VSS levels. Low turns the reference and every OTA off and holds OUT at VMID. |
 
 ## Trim
