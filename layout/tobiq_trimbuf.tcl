@@ -40,6 +40,54 @@ proc drop {net y} {
     dict lappend reach $net $y
 }
 
+# Wiring that the bit slices and the trickle gate's slice share, for the slice at y.
+# VSS from the ring line down to its rail
+proc vss_down {y} {
+    global gap
+    via1 $gap(q) [expr {$y - 0.84}]
+    rect m2 [expr {$gap(q) - 0.16}] [expr {$y - 1.35}] [expr {$gap(q) + 0.16}] [expr {$y - 0.84}]
+    drop VSS [expr {$y - 1.35}]
+}
+
+# VDD from the pfet rings' tops up to its rail
+proc vdd_up {y} {
+    global gap
+    via1 $gap(vdd) [expr {$y + 0.865}]
+    rect m2 [expr {$gap(vdd) - 0.16}] [expr {$y + 0.865}] [expr {$gap(vdd) + 0.16}] [expr {$y + 1.75}]
+    drop VDD [expr {$y + 1.75}]
+}
+
+# The output from the bar in the Y gap to the right edge on metal2
+proc output {y} {
+    global gap right
+    set bar [expr {$y - 0.1525}]
+    via1 $gap(y) $bar
+    via1 [expr {$right - 0.5}] $bar
+    rect m2 [expr {$gap(y) - 0.16}] [expr {$y - 0.3125}] [expr {$right - 0.34}] [expr {$y + 0.0075}]
+}
+
+# ENB to the enable pfet's and the park device's gates
+proc enb_gates {y} {
+    global x
+    via1 $x(enable_p) [expr {$y + 0.40}]
+    via1 $x(park) [expr {$y + 0.40}]
+    foreach name {enable_p park} {
+        rect m2 [expr {$x($name) - 0.16}] [expr {$y + 0.40}] [expr {$x($name) + 0.16}] [expr {$y + 1.91}]
+    }
+    rect m2 [expr {$x(enable_p) - 0.16}] [expr {$y + 1.59}] [expr {$x(park) + 0.16}] [expr {$y + 1.91}]
+    drop ENB [expr {$y + 1.75}]
+}
+
+# VMID from the park device's source bar up to its rail
+proc vmid_up {y} {
+    global gap
+    set low [expr {$y - 0.29}]
+    rect m1 [expr {$gap(vmid) - 0.16}] $low [expr {$gap(vmid) + 0.16}] [expr {$y + 0.71}]
+    via1 $gap(vmid) [expr {$y + 0.55}]
+    rect m2 [expr {$gap(vmid) - 0.16}] [expr {$y + 0.55}] [expr {$gap(vmid) + 0.16}] [expr {$y + 1.05}]
+    drop VMID [expr {$y + 1.05}]
+}
+
 # One slice a bit, 4 um apart to match the bank's gate lines. XD*P sits 0.1 um higher
 # than the rest, so that the VSS line under it clears its drain and source.
 for {set bit 0} {$bit < 4} {incr bit} {
@@ -66,17 +114,13 @@ for {set bit 0} {$bit < 4} {incr bit} {
     rect m1 -0.94 [expr {$y - 0.955}] [expr {$x(park) + 0.94}] [expr {$y - 0.725}]
     rect m1 [expr {$x(in_n) - 0.51}] [expr {$y - 0.955}] [expr {$x(in_n) - 0.28}] [expr {$y + 0.055}]
     rect m1 [expr {$x(enable_n) + 0.53}] [expr {$y - 0.955}] [expr {$x(enable_n) + 0.76}] [expr {$y + 0.055}]
-    via1 $gap(q) [expr {$y - 0.84}]
-    rect m2 [expr {$gap(q) - 0.16}] [expr {$y - 1.35}] [expr {$gap(q) + 0.16}] [expr {$y - 0.84}]
-    drop VSS [expr {$y - 1.35}]
+    vss_down $y
 
     # VDD from the source bar up to the pfet rings' tops
     rect m1 [expr {$gap(vdd) - 0.2}] $low [expr {$gap(vdd) + 0.2}] [expr {$y + 0.98}]
     rect m1 [expr {$x(in_p) + 0.94}] [expr {$y + 0.75}] [expr {$x(enable_p) - 1.19}] [expr {$y + 0.98}]
     rect m1 [expr {$x(enable_p) + 1.19}] [expr {$y + 0.75}] [expr {$x(drive_p) - 0.765}] [expr {$y + 1.29}]
-    via1 $gap(vdd) [expr {$y + 0.865}]
-    rect m2 [expr {$gap(vdd) - 0.16}] [expr {$y + 0.865}] [expr {$gap(vdd) + 0.16}] [expr {$y + 1.75}]
-    drop VDD [expr {$y + 1.75}]
+    vdd_up $y
 
     # A to both input gates, from the left edge
     rect m1 -1.6 [expr {$y + 0.215}] [expr {$x(in_p) + 0.23}] [expr {$y + 0.465}]
@@ -91,27 +135,16 @@ for {set bit 0} {$bit < 4} {incr bit} {
     rect m1 [expr {$x(drive_n) - 0.145}] [expr {$y + 0.215}] [expr {$x(drive_n) + 0.145}] [expr {$y + 0.775}]
 
     # Y from the driver pair over the enable nfet and the park device to the output
-    via1 $gap(y) $bar
-    via1 [expr {$right - 0.5}] $bar
-    rect m2 [expr {$gap(y) - 0.16}] [expr {$y - 0.3125}] [expr {$right - 0.34}] [expr {$y + 0.0075}]
+    output $y
 
     # ENB to XE*P and XK*, EN to XE*N
-    via1 $x(enable_p) [expr {$y + 0.40}]
-    via1 $x(park) [expr {$y + 0.40}]
-    foreach name {enable_p park} {
-        rect m2 [expr {$x($name) - 0.16}] [expr {$y + 0.40}] [expr {$x($name) + 0.16}] [expr {$y + 1.91}]
-    }
-    rect m2 [expr {$x(enable_p) - 0.16}] [expr {$y + 1.59}] [expr {$x(park) + 0.16}] [expr {$y + 1.91}]
-    drop ENB [expr {$y + 1.75}]
+    enb_gates $y
     via1 $x(enable_n) [expr {$y + 0.40}]
     rect m2 [expr {$x(enable_n) - 0.16}] [expr {$y + 0.40}] [expr {$x(enable_n) + 0.16}] [expr {$y + 1.0}]
     drop EN [expr {$y + 1.0}]
 
     # VMID up between the enable nfet and the park device
-    rect m1 [expr {$gap(vmid) - 0.16}] $low [expr {$gap(vmid) + 0.16}] [expr {$y + 0.71}]
-    via1 $gap(vmid) [expr {$y + 0.55}]
-    rect m2 [expr {$gap(vmid) - 0.16}] [expr {$y + 0.55}] [expr {$gap(vmid) + 0.16}] [expr {$y + 1.05}]
-    drop VMID [expr {$y + 1.05}]
+    vmid_up $y
 }
 
 # Well trickle gate above the bits, XWE and XWK placed as a slice's XE*P and XK*
@@ -122,7 +155,6 @@ place tobiq_trimbuf_enable_p $x(enable_p) $y
 place tobiq_trimbuf_park $x(park) $y
 set low [expr {$y - 0.29}]
 set high [expr {$y - 0.015}]
-set bar [expr {$y - 0.1525}]
 rect m1 [expr {$gap(vdd) - 0.2}] $low [expr {$x(enable_p) - 0.53}] $high
 rect m1 [expr {$x(enable_p) + 0.53}] $low [expr {$gap(y) + 0.16}] $high
 rect m1 [expr {$gap(vmid) - 0.16}] $low [expr {$x(park) - 0.28}] $high
@@ -130,36 +162,21 @@ rect m1 [expr {$x(park) + 0.28}] $low $right $high
 
 # VSS along the park device's ring
 rect m1 [expr {$x(enable_p) + 1.19}] [expr {$y - 0.955}] [expr {$x(park) + 0.94}] [expr {$y - 0.725}]
-via1 $gap(q) [expr {$y - 0.84}]
-rect m2 [expr {$gap(q) - 0.16}] [expr {$y - 1.35}] [expr {$gap(q) + 0.16}] [expr {$y - 0.84}]
-drop VSS [expr {$y - 1.35}]
+vss_down $y
 
 # VDD to XWE's source and ring
 rect m1 [expr {$gap(vdd) - 0.2}] $low [expr {$gap(vdd) + 0.2}] [expr {$y + 0.98}]
 rect m1 [expr {$gap(vdd) - 0.2}] [expr {$y + 0.75}] [expr {$x(enable_p) - 1.19}] [expr {$y + 0.98}]
-via1 $gap(vdd) [expr {$y + 0.865}]
-rect m2 [expr {$gap(vdd) - 0.16}] [expr {$y + 0.865}] [expr {$gap(vdd) + 0.16}] [expr {$y + 1.75}]
-drop VDD [expr {$y + 1.75}]
+vdd_up $y
 
 # WP from XWE's drain to the output
-via1 $gap(y) $bar
-via1 [expr {$right - 0.5}] $bar
-rect m2 [expr {$gap(y) - 0.16}] [expr {$y - 0.3125}] [expr {$right - 0.34}] [expr {$y + 0.0075}]
+output $y
 
 # ENB to both gates
-via1 $x(enable_p) [expr {$y + 0.40}]
-via1 $x(park) [expr {$y + 0.40}]
-foreach name {enable_p park} {
-    rect m2 [expr {$x($name) - 0.16}] [expr {$y + 0.40}] [expr {$x($name) + 0.16}] [expr {$y + 1.91}]
-}
-rect m2 [expr {$x(enable_p) - 0.16}] [expr {$y + 1.59}] [expr {$x(park) + 0.16}] [expr {$y + 1.91}]
-drop ENB [expr {$y + 1.75}]
+enb_gates $y
 
 # VMID to XWK's source
-rect m1 [expr {$gap(vmid) - 0.16}] $low [expr {$gap(vmid) + 0.16}] [expr {$y + 0.71}]
-via1 $gap(vmid) [expr {$y + 0.55}]
-rect m2 [expr {$gap(vmid) - 0.16}] [expr {$y + 0.55}] [expr {$gap(vmid) + 0.16}] [expr {$y + 1.05}]
-drop VMID [expr {$y + 1.05}]
+vmid_up $y
 
 # one n-well over every pfet of every slice
 rect nwell [expr {$x(in_p) - 1.23}] -0.29 [expr {$x(drive_p) + 1.055}] 18.39
