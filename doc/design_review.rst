@@ -355,7 +355,9 @@ mode changes. The failing cases are those of the Tobiq design review,
        trim pins high at 1.62 V from a source of their own) and
        ``pd_current_pins`` at every corner (bench ``powerdown``, a second
        filter on 1.98 V with its pins and EN at 1.62 V); the crossing
-       ss_1v98_0C_rc_low in ``make crossings``.
+       ss_1v98_0C_rc_low in ``make crossings``. On commit 166ab61 they
+       read Q of 1.940 and +0.07 dB, at most 58.9 nA, and Q of 1.937 and
+       +0.08 dB at the crossing (extracted integrators).
    * - V2
      - The application circuit fed VDD/2 to the VMID buffer, which the
        datasheet's own VMID table forbids.
@@ -374,8 +376,10 @@ mode changes. The failing cases are those of the Tobiq design review,
        VMID, keeps WELL above 0.18 V and NW below 1.8 V at 1.98 V.
      - Row ``overload_swing`` at every corner, whose bench now checks
        three times full scale running and then for 1.1 ms with EN low,
-       and prints the wells' levels 1 ms after EN falls; rows
-       ``pd_current`` and ``pd_current_tt``.
+       and prints the wells' levels 1 ms after EN falls (WELL 0.374 V
+       and NW 1.727 V at ff_1v98_0C, least margin 21.2 mV at ss_1v62_0C,
+       ``signoff run signoff/tobiq.toml`` on commit 166ab61, extracted
+       integrators); rows ``pd_current`` and ``pd_current_tt``.
    * - V4
      - The datasheet gave no output swing, so neither its dynamic range
        nor its figure of merit could be compared.

@@ -107,7 +107,7 @@ Each failure met while designing Tobiq, with its cause and the fix. Figures are 
 - **Gate drivers on a filtered supply, quiet but with no room left at overload.** A scratch copy of the bank drives each switch gate from a latch whose high level VQ is VDD through two RC sections (res_xhigh_po and dummy-ring MIM units), with an inverter and a buffer between a level LOW above WELL and a level HIGH below NW, so that no device sees more than 1.8 V at a 1.98 V supply. On the schematic psrr_20k read 64.4 dB at tt_1v80_27C and 62.0 dB at ff_1v62_85C (psrr bench, trim pins rippled), and VQ came within 30 mV of VDD 360 us after the supply ramp at ss_1v62_0C. Drawn and extracted, the same bench read 60.7 dB at tt_1v80_27C, and 62.4 dB with the capacitance of the well and driver nets to every other net removed, the largest being 72 fF from NW to WELL. The overload margin fell to 2.4 mV at tt_1v80_27C against 336.7 mV for the landed bank (overload bench, extracted). On the schematic the margins at ss_1v62_0C, ff_1v62_85C and ff_1v98_0C were already only 7.5, 5.0 and 7.1 mV, which leaves nothing for the drawn strays. The xhigh_po model also let the DC search settle on false points at several trim steps, and at ff_1v62_85C step 23 no start values helped, so the other corners gave no figure. The copy was not taken into the bank, and psrr_20k stays open.
 
 - **Wells that left their range with EN low.** With EN low the pull-ups hold IB at VDD, so XW1 gave the wells no current. Even with the buffers parking every switch and hold gate at VMID, NW rose to 1.922 V and WELL fell to 0.197 V 1 ms after EN fell at ff_1v98_0C, and XW3, an nfet from NW to VSS, saw 1.922 V from drain to source and body, 122.3 mV past the 1.8 V that the overload row allows (overload bench with EN low as a second state, schematic). A trickle from VDD into WELL through a pfet whose gate the buffer cell takes from VDD to VMID with EN low keeps both wells biased through XW2, XW3 and XW4. One 0.5/12 um pfet held WELL at 0.401 V and NW at 1.691 V, but drew 16.2 nA at tt_1v80_27C with EN low, against the 10 nA of pd_current_tt (powerdown bench, schematic). Two 0.42/20 um pfets in series, the longest L that the model takes, draw 7.14 nA there and hold WELL at 0.374 V and NW at 1.729 V, a margin of 65.7 mV (same benches, schematic).
-- **A trickle node at zero bias.** With both trickle pfets gated by WP, the node between them rested at VDD with EN high, and the overload bench read a junction margin of -0.4 mV on it at ff_1v98_0C (schematic). XW5B's gate now sits on VMID, so it only conducts once XW5A pulls its source up. The node rests at 1.61 V with EN high and the margin there is 368 mV, while the EN-low trickle is unchanged (same bench and corner, schematic).
+- **A trickle node at zero bias.** With both trickle pfets gated by WP, the node between them rested at VDD with EN high, and the overload bench read a junction margin of -0.4 mV on it at ff_1v98_0C (schematic). XW5B's gate now sits on VMID, so it only conducts once XW5A pulls its source up. The node rests at 1.61 V with EN high and the margin there is 368 mV (same bench and corner, schematic). With EN low the least margin of the bank is now 32.3 mV, on XW5A's drain junction, which sits that far below VDD while XW5A passes the trickle, and WELL and NW read 0.374 and 1.729 V 1 ms after EN fell (`signoff sim signoff/tobiq.toml overload --schematic` at ff_1v98_0C on commit 166ab61).
 - **A hold resistor without dummies.** The first drawn bank placed the two segments of the 100 kOhm hold resistor with nothing beside them, so the two segments did not see the same surroundings. A dummy segment of the same size now sits on each side, with both ends on VSS.
 
 ## Trim buffers (tobiq_trimbuf)
