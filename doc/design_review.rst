@@ -271,9 +271,9 @@ review, "Review of the signed-off filter". Rows named here are rows of
      - Open. Static gate drivers on a filtered VDD gave 62.0 to 64.4 dB
        on the schematic, but drawn they left 60.7 dB and 2.4 mV of
        overload margin at tt_1v80_27C, so they were not taken in. The
-       attempt is in the failure log. The trim pins still drive the
-       switch gates, and the datasheet asks for them from a register on
-       a quiet supply.
+       attempt is in the failure log. Since V1 the trim buffers drive
+       the switch gates from VDD, so the gates carry VDD's ripple
+       whatever supply the trim register is on.
      - Row ``psrr_20k`` (bench ``psrr``, trim pins and EN on the rippled
        supply) at every corner, listed unmet in signoff/pending with its
        figures; ``make crossings``.
