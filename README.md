@@ -135,7 +135,7 @@ make pex       # extracted netlists in build/extracted/
 make plot      # the PNG of the integrator below
 ```
 
-`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the five corners leave out (slow transistors with fast passives, fast and hot at low supply, and others), in about 11 minutes on 8 cores, and writes the generated table doc/crossings.md. It is not part of CI.
+`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the five corners leave out (slow transistors with fast passives, fast and hot at low supply, and others), and writes the generated table doc/crossings.md. Its eight crossings took 7 min 0 s on 8 cores on commit 166ab61. It is not part of CI.
 
 After `make check`, these commands work from the last run and the model:
 
