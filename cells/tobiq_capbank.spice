@@ -75,10 +75,13 @@ XRH HOLD VMID VSS sky130_fd_pr__res_high_po w=0.69 l=212.3 $ 100k
 XW1 WELL IB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 50 nA from the OTA bias line
 * With EN low IB sits at VDD, so WP drops to VMID and XW5A, with XW5B, keeps a
 * trickle in both wells. Its current follows VDD, so at 1.98 V it holds WELL
-* above 0.18 V and NW below 1.8 V, while at 1.8 V and tt it stays near 1.7 nA.
+* above 0.18 V and NW below 1.8 V. At 1.8 V and tt both banks' trickles, with
+* the current that XW3 mirrors into NW, raise the supply current with EN low
+* from 0.32 to 7.16 nA (powerdown bench, extracted integrators, signoff runs on
+* commits 72ef245 and 166ab61).
 * XW5B's gate stays on VMID, so TRICKLE rests well under VDD with EN high
 * rather than at VDD, where its junctions would sit at zero bias.
-XW5A TRICKLE WP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series for 1.7 nA at tt, the longest L of the model
+XW5A TRICKLE WP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series at the longest L of the model, for a few nA
 XW5B WELL VMID TRICKLE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XW2 WELL WELL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ WELL 0.37 to 0.50 V over corners
 XW3 NW WELL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XW2
