@@ -390,6 +390,12 @@ mode changes. The failing cases are those of the Tobiq design review,
      - Row ``thd_300`` (bench ``swing``) at every corner; ``make
        records`` (bench ``swingsearch``) and the datasheet's output swing
        section.
+   * - V5
+     - The documents said the trim was done once and bounded VMID's
+       source only to 100 kHz.
+     - minor
+     - Trim at the temperature of use; VMID 10 kOhm or less to 10 MHz.
+     - Row ``f0_tempco``; rows ``pm_*`` with 10 kOhm.
 
 Model
 -----

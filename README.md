@@ -1,6 +1,6 @@
 # Tobiq
 
-Tobiq is a microwatt active-RC Tow-Thomas bandpass biquad for SKY130. It selects a 20 kHz band with a Q of 2 and 0 dB of gain ahead of a mixed-signal chip's ADC, and draws about 36 uW at 1.8 V from one 1.62 to 1.98 V supply over 0 to 85 C. A passive RC post-filter on the bandpass output cuts the amplifiers' wideband noise above the band and drives the ADC's 5 pF sampling capacitor. Two 4-bit capacitor banks trim f0 to within 3% at every corner.
+Tobiq is a microwatt active-RC Tow-Thomas bandpass biquad for SKY130. It selects a 20 kHz band with a Q of 2 and 0 dB of gain ahead of a mixed-signal chip's ADC, and draws about 36 uW at 1.8 V from one 1.62 to 1.98 V supply over 0 to 85 C. A passive RC post-filter on the bandpass output cuts the amplifiers' wideband noise above the band and drives the ADC's 5 pF sampling capacitor. Two 4-bit capacitor banks trim f0 to within 3% at every corner when the search runs at that corner's supply and temperature. A code found at 27 C and held fails the 3% over 0 to 85 C (stretch row f0_tempco, 4.09% at worst).
 
 ```
             R1                Rq                 R2                  R3      R3
@@ -19,7 +19,7 @@ With R2 = R4 = R and C1 = C2 = C, f0 = 1/(2 pi R C), Q = Rq/R and the gain at f0
 
 ## Key parameters
 
-After the production trim, over the five corners of the results below (`signoff run signoff/tobiq.toml` on commit 166ab61, SIGNOFF OPEN). A1 and A2 are the extracted tobiq_integrator, with its trim buffers, and A3 has the extracted tobiq_ota; the reference and the post-filter are schematic. The output levels, the dynamic ranges and the figures of merit come from `make swing-records` on commit 166ab61 with uncommitted changes to the README, doc/crossings.md and signoff/pending only, on the same views, against the noise, power and f0 of that run (see the datasheet's output swing section).
+After the trim search at each corner's own supply and temperature, over the five corners of the results below (`signoff run signoff/tobiq.toml` on commit 166ab61, SIGNOFF OPEN). A1 and A2 are the extracted tobiq_integrator, with its trim buffers, and A3 has the extracted tobiq_ota; the reference and the post-filter are schematic. The output levels, the dynamic ranges and the figures of merit come from `make swing-records` on commit 166ab61 with uncommitted changes to the README, doc/crossings.md and signoff/pending only, on the same views, against the noise, power and f0 of that run (see the datasheet's output swing section).
 
 | Parameter | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|
@@ -174,7 +174,7 @@ The areas are those of `signoff run signoff/tobiq_a1.toml` on commit ed7e129, wh
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VMID | input | Mid-supply reference, VDD/2, from the chip's buffer of 20 kOhm or less. Gates, resistors and, with EN low, the OTAs' output holds load it. |
+| VMID | input | Mid-supply reference, VDD/2, from the chip's buffer of 20 kOhm or less up to 100 kHz and 10 kOhm or less from 100 kHz to 10 MHz. Gates, resistors and, with EN low, the OTAs' output holds load it. |
 | IN | input | Signal, DC at VMID. The input resistance is R1, about 1 MOhm. |
 | OUT | output | Post-filter output into the ADC's 5 pF sampling capacitor |
 | TA[3:0] | input | A1's bank code, static, logic levels from any supply of 1.62 to 1.98 V. Each bit passes through a buffer on VDD inside tobiq_integrator, whose input draws only leakage with a 1.62 V high on a 1.98 V supply. |
@@ -183,7 +183,7 @@ The areas are those of `signoff run signoff/tobiq_a1.toml` on commit ed7e129, wh
 
 ## Trim
 
-The trim is done once in production. A code may still change while the filter runs: the off plates are held at VMID, where an on plate sits, so a change of TA by one code at full scale moves OUT by 26.2 mV at tt_1v80_27C and 32.3 mV at ss_1v62_85C, and OUT is back within 1% of full scale after 60.2 and 63.2 us (`signoff sim signoff/tobiq.toml trimstep`, A1, A2 and A3's OTA extracted). No row judges this bench, so `signoff run` leaves it out. The search steps n from 0 to 30 and sets TA = ceil(n/2) and TB = floor(n/2), so each step adds half a bank unit to the integrating capacitance and lowers f0 by at most 3.4%. Because f0 falls monotonically with n, a binary search brackets 20 kHz, and both neighbours of the bracket are measured as well, clamped at n = 0 and 30. The step whose f0 lies nearest 20 kHz is kept. f0 is the frequency of peak gain at OUT. The two codes differ by at most one bank unit, which moves Q by at most 3.4%.
+Run the trim search at the temperature of use. A code found at 27 C and held fails the 3% of the f0 row over 0 to 85 C (f0_tempco, 4.09% at worst at ff_1v62_85C). A code may still change while the filter runs: the off plates are held at VMID, where an on plate sits, so a change of TA by one code at full scale moves OUT by 26.2 mV at tt_1v80_27C and 32.3 mV at ss_1v62_85C, and OUT is back within 1% of full scale after 60.2 and 63.2 us (`signoff sim signoff/tobiq.toml trimstep`, A1, A2 and A3's OTA extracted). No row judges this bench, so `signoff run` leaves it out. The search steps n from 0 to 30 and sets TA = ceil(n/2) and TB = floor(n/2), so each step adds half a bank unit to the integrating capacitance and lowers f0 by at most 3.4%. Because f0 falls monotonically with n, a binary search brackets 20 kHz, and both neighbours of the bracket are measured as well, clamped at n = 0 and 30. The step whose f0 lies nearest 20 kHz is kept. f0 is the frequency of peak gain at OUT. The two codes differ by at most one bank unit, which moves Q by at most 3.4%.
 
 Every trimmed bench (ac, noise, thd, swing, swingsearch, band, loop, sampled and tempco) runs this search first, in `tcl/trim.tcl`.
 
